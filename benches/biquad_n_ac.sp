@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 vdd_dut vdd_dut 0 {vdd}
 ib vdd ibias 50u
-xbias ibias vdd nbias pbias vdd 0 bias
+xbias ibias vdd nbias pbias mbias vdd 0 bias
 
 * Trim code, reset value 3
 .param code=3
@@ -13,12 +13,12 @@ vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt2 t2 0 {vdd*floor(code/4)}
 
 * Mixer output as the source
-* 675 ohm of res_high_po per side at the mixer's common mode
-vcm cm 0 {vdd-0.45}
+* The mixer load, 608 ohm of res_high_po per side at tt, at the mixer's common mode
+vcm cm 0 {vdd-0.44}
 vsig_p src_p cm dc 0 ac 0.5
 vsig_n src_n cm dc 0 ac 0.5 180
-xload_p src_p in_p 0 sky130_fd_pr__res_high_po w=8 l=15.27
-xload_n src_n in_n 0 sky130_fd_pr__res_high_po w=8 l=15.27
+xload_p src_p in_p 0 sky130_fd_pr__res_high_po w=12 l=21.2
+xload_n src_n in_n 0 sky130_fd_pr__res_high_po w=12 l=21.2
 
 * Section and its real load
 xdut in_p in_n mid_p mid_n t0 t1 t2 nbias pbias vdd_dut 0 biquad_n

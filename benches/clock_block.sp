@@ -34,12 +34,12 @@ xck200_load ck200 0 0 0 vdd_digital vdd_digital ck200_q sky130_fd_sc_hd__dfxtp_1
 * Mixers
 * Channel 1 takes the complement, as in the top netlist
 ib vdd_mix ibias 50u
-xbias ibias vdd_mix nbias pbias vdd_mix 0 bias
+xbias ibias vdd_mix nbias pbias mbias vdd_mix 0 bias
 vin_p in_p_source 0 1.1
 vin_n in_n_source 0 1.1
 rin_p in_p_source in_p 50
 rin_n in_n_source in_n 50
-xmixers in_p in_n lo_q lo_qb lo_qb lo_q mix0_p mix0_n mix1_p mix1_n nbias vdd_mix 0 mixers
+xmixers in_p in_n lo_q lo_qb lo_qb lo_q mix0_p mix0_n mix1_p mix1_n mbias vdd_mix 0 mixers
 cmix0_p mix0_p 0 150f
 cmix0_n mix0_n 0 150f
 cmix1_p mix1_p 0 150f

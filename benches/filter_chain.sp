@@ -3,7 +3,7 @@
 * Supplies and bias
 vdd vdd 0 {vdd}
 ib vdd ibias 50u
-xbias ibias vdd nbias pbias vdd 0 bias
+xbias ibias vdd nbias pbias mbias vdd 0 bias
 
 * Trim code, reset value 3
 .param code=3
@@ -12,14 +12,14 @@ vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt2 t2 0 {vdd*floor(code/4)}
 
 * Mixer output as the source
-* 675 ohm of res_high_po per side at the mixer's common mode. The tone is 600 mVpp
+* The mixer load, 608 ohm of res_high_po per side at tt, at the mixer's common mode. The tone is 600 mVpp
 * differential at 21.875 MHz, seven periods in the 320 ns record.
 .param amplitude=0.15 tone=21.875e6
-vcm cm 0 {vdd-0.45}
+vcm cm 0 {vdd-0.44}
 vsig_p src_p cm dc 0 ac 0.5 sin(0 {amplitude} {tone})
 vsig_n src_n cm dc 0 ac 0.5 180 sin(0 {-amplitude} {tone})
-xload_p src_p in_p 0 sky130_fd_pr__res_high_po w=8 l=15.27
-xload_n src_n in_n 0 sky130_fd_pr__res_high_po w=8 l=15.27
+xload_p src_p in_p 0 sky130_fd_pr__res_high_po w=12 l=21.2
+xload_n src_n in_n 0 sky130_fd_pr__res_high_po w=12 l=21.2
 
 * Channel filter and buffer
 xbiquad_n in_p in_n mid_p mid_n t0 t1 t2 nbias pbias vdd 0 biquad_n
@@ -30,8 +30,8 @@ cl_n out_n 0 0.5p
 
 * Second channel for the mismatch figures
 * Same trim code and source, its own mixer load, so that only device mismatch separates them.
-xload1_p src_p in1_p 0 sky130_fd_pr__res_high_po w=8 l=15.27
-xload1_n src_n in1_n 0 sky130_fd_pr__res_high_po w=8 l=15.27
+xload1_p src_p in1_p 0 sky130_fd_pr__res_high_po w=12 l=21.2
+xload1_n src_n in1_n 0 sky130_fd_pr__res_high_po w=12 l=21.2
 xbiquad_n1 in1_p in1_n mid1_p mid1_n t0 t1 t2 nbias pbias vdd 0 biquad_n
 xbiquad_p1 mid1_p mid1_n fil1_p fil1_n t0 t1 t2 nbias pbias vdd 0 biquad_p
 xbuf1 fil1_p fil1_n out1_p out1_n nbias vdd 0 output_buffer

@@ -15,7 +15,7 @@
 vdd vdd 0 {vdd}
 vdd_mix vdd_mix 0 {vdd}
 ib vdd ibias 50u
-xbias ibias vdd nbias pbias vdd 0 bias
+xbias ibias vdd nbias pbias mbias vdd 0 bias
 
 * Input through 50 ohm per side
 vin_p src_p 0 dc {vcm+vdiff/2} ac 0.5 sin({vcm+vdiff/2} {amp/4} {fin})
@@ -38,7 +38,7 @@ vlo1_p lo1_p 0 pwl(0 {high_1p} {edge} {low_1p} 2.5n {low_1p} {2.5n+edge} {high_1
 vlo1_n lo1_n 0 pwl(0 {lo_low} {edge} {high_1n} 2.5n {high_1n} {2.5n+edge} {lo_low} 5n {lo_low}) r=0
 
 * Device under test
-xdut in_p in_n lo0_p lo0_n lo1_p lo1_n out0_p out0_n out1_p out1_n nbias vdd_mix 0 mixers
+xdut in_p in_n lo0_p lo0_n lo1_p lo1_n out0_p out0_n out1_p out1_n mbias vdd_mix 0 mixers
 
 * Loads
 * filter=1 hangs each output on biquad_n at trim code 3, loaded by biquad_p.

@@ -15,6 +15,8 @@ RATE_HZ = 400e6
 COUNT = 128
 RECORD_START_S = 40e-9
 FULL_SCALE_PEAK_V = 0.2
+SPLIT_TONE_PEAK_V = 0.1
+MIN_TONE_SHARE = 0.1
 NOISE_BAND_HZ = 100e6
 LOW_BIN = 7
 SIGNAL_BIN = 19
@@ -32,14 +34,29 @@ def clocked_record(folder, name):
     return time, vectors, vectors[LO_NAMES[0]], vectors[LO_NAMES[1]]
 
 
+def check_half_period(instants0, instants1):
+    """Fail unless channel 1 commutes half a period after channel 0."""
+    if not 0.4 * PERIOD_S < instants1[0] - instants0[0] < 0.6 * PERIOD_S:
+        raise MeasureError("channel 1 does not commute half a period after channel 0")
+
+
+def check_tone(record, frequency_bin, peak, name):
+    """Fail unless the record carries its tone at a tenth of the input peak or more."""
+    amplitude = abs(spectra.phasor(record, frequency_bin))
+    if amplitude < MIN_TONE_SHARE * peak:
+        raise MeasureError(f"{name}: tone at bin {frequency_bin} is {amplitude * 1e3:.3g} mV, the output carries no tone")
+
+
 def split(folder):
     """Fold of the upper band, both channels at the same 400 MS/s instants."""
     time, vectors, lo_q, lo_qb = clocked_record(folder, "split.dat")
     on0 = timing.sampling_instants(time, lo_q, lo_qb, 0.0, COUNT // 2, RECORD_START_S, PERIOD_S)
-    on1 = timing.commutations(time, lo_qb, lo_q, on0[0])[:COUNT // 2]
-    timing.check_period(on1, PERIOD_S)
+    on1 = timing.sampling_instants(time, lo_qb, lo_q, 0.0, COUNT // 2, on0[0], PERIOD_S)
+    check_half_period(on0, on1)
     instants = np.sort(np.concatenate([on0, on1])) + SAMPLE_DELAY_S
     channels = [timing.sample_at(time, differential(vectors, channel), instants) for channel in (0, 1)]
+    for channel, record in enumerate(channels):
+        check_tone(record, LOW_BIN, SPLIT_TONE_PEAK_V, f"channel {channel}")
     return {"fold_db": mixing.fold_db(channels[0], channels[1], LOW_BIN, SIGNAL_BIN)}
 
 
@@ -48,8 +65,7 @@ def interleaved(time, vectors, lo_q, lo_qb, delay):
     instants0 = timing.sampling_instants(time, lo_q, lo_qb, delay, COUNT // 2, RECORD_START_S, PERIOD_S)
     start1 = instants0[0] - delay
     instants1 = timing.sampling_instants(time, lo_qb, lo_q, delay, COUNT // 2, start1, PERIOD_S)
-    if not 0.4 * PERIOD_S < instants1[0] - instants0[0] < 0.6 * PERIOD_S:
-        raise MeasureError("channel 1 does not commute half a period after channel 0")
+    check_half_period(instants0, instants1)
     channel0 = timing.sample_at(time, differential(vectors, 0), instants0)
     channel1 = timing.sample_at(time, differential(vectors, 1), instants1)
     return mixing.interleave(channel0, channel1)
@@ -63,6 +79,7 @@ def frontend(folder):
     """Image and gain of the interleaved pair at 59.375 MHz."""
     time, vectors, lo_q, lo_qb = clocked_record(folder, "frontend.dat")
     record = interleaved(time, vectors, lo_q, lo_qb, SAMPLE_DELAY_S)
+    check_tone(record, SIGNAL_BIN, FULL_SCALE_PEAK_V, "interleaved record")
     return {"image_dbc": mixing.image_dbc(record, SIGNAL_BIN), "gain_db": 20 * np.log10(frontend_gain(record))}
 
 

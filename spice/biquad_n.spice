@@ -3,7 +3,7 @@
 .subckt biquad_n in_p in_n out_p out_n t0 t1 t2 nbias pbias vdd vss
 
 * Sallen-Key resistors
-* The mixer's 675 ohm load adds to r1. 16 um wide because at 8 um the head term alone
+* The mixer's 608 ohm load adds to r1. 16 um wide because at 8 um the head term alone
 * left 6 ps of delay mismatch between channels.
 xr1_p in_p mid_p vss sky130_fd_pr__res_high_po w=16 l=18.39
 xr1_n in_n mid_n vss sky130_fd_pr__res_high_po w=16 l=18.39

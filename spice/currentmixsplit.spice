@@ -4,13 +4,13 @@
 + run force_set force_clear bias_en sel0 sel1 trim0 trim1 trim2
 
 * Bias and clock
-xbias ibias bias_en nbias pbias vdd vss bias
+xbias ibias bias_en nbias pbias mbias vdd vss bias
 xlimiter clk_in run clk_gated vdd vss clock_limiter
 xdivider clk_gated force_set force_clear lo_q lo_qb ck200 vdd vss divider
 
 * Mixers
 * Channel 1 takes the complement: its lo_p is QB and its lo_n is Q
-xmixers in_p in_n lo_q lo_qb lo_qb lo_q mix0_p mix0_n mix1_p mix1_n nbias vdd vss mixers
+xmixers in_p in_n lo_q lo_qb lo_qb lo_q mix0_p mix0_n mix1_p mix1_n mbias vdd vss mixers
 
 * Channel 0
 xfilter_n0 mix0_p mix0_n lpn0_p lpn0_n trim0 trim1 trim2 nbias pbias vdd vss biquad_n

@@ -3,7 +3,7 @@
 .subckt output_buffer in_p in_n out_p out_n nbias vdd vss
 
 * Followers
-* 1 mA in W=24 puts the 0.5 pF pole near 700 MHz and leaves 0.85 of gain
+* W=96 lowers Vgs, so the sink keeps its headroom at the negative peak at ss_hot
 xfp vdd in_p out_p vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=8 ad=12.96 as=14.4 pd=103.2 ps=115.2
 xfn vdd in_n out_n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=8 ad=12.96 as=14.4 pd=103.2 ps=115.2
 

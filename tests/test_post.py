@@ -20,10 +20,14 @@ def write_record(path, time, columns):
 class ClockedBenches(unittest.TestCase):
     first_rise = 9.87e-9
 
-    def folder(self, name, tones, gains=(1.0, 1.0), drop_clock=False):
+    def folder(self, name, tones, gains=(1.0, 1.0), drop_clock=False, stop=372e-9, high_share=0.5):
         folder = Path(tempfile.mkdtemp())
-        time = np.arange(0, 372e-9, 5e-12)
+        time = np.arange(0, stop, 5e-12)
         lo_q, lo_qb = synthetic.lo_lines(time, self.first_rise)
+        if high_share != 0.5:
+            phase = np.mod(time - self.first_rise, 5e-9)
+            lo_q = np.where(phase < high_share * 5e-9, 1.8, 0.9)
+            lo_qb = 2.7 - lo_q
         if drop_clock:
             lo_q[(time > 120e-9) & (time < 130e-9)] = 0.9
         columns = {"v(xdut.lo_q)": lo_q, "v(xdut.lo_qb)": lo_qb}
@@ -49,6 +53,32 @@ class ClockedBenches(unittest.TestCase):
         figures = post.split(self.folder("split.dat", tones))
         expected = 20 * np.log10(2 / np.pi * abs(synthetic.butterworth(59.375e6) / synthetic.butterworth(21.875e6)))
         self.assertAlmostEqual(figures["fold_db"], expected, delta=0.15)
+
+    def test_split_cut_before_channel_one_ends_fails(self):
+        # Channel 0's 64th commutation lies inside the record, channel 1's last one does not
+        tones = [(21.875e6, 0.1, 0.2), (140.625e6, 0.1, 1.3)]
+        with self.assertRaises(MeasureError):
+            post.split(self.folder("split.dat", tones, stop=362.0e-9))
+
+    def test_split_channel_one_off_half_period_fails(self):
+        tones = [(21.875e6, 0.1, 0.2), (140.625e6, 0.1, 1.3)]
+        with self.assertRaises(MeasureError):
+            post.split(self.folder("split.dat", tones, high_share=0.3))
+
+    def test_frontend_channel_one_off_half_period_fails(self):
+        with self.assertRaises(MeasureError):
+            post.frontend(self.folder("frontend.dat", [(59.375e6, 0.2, 0.3)], high_share=0.3))
+
+    def test_frontend_without_tone_fails(self):
+        # A microvolt at the tone with a 2% gain mismatch would still give an image figure
+        folder = self.folder("frontend.dat", [(59.375e6, 1e-6, 0.3)], gains=(1.0, 1.02))
+        with self.assertRaises(MeasureError):
+            post.frontend(folder)
+
+    def test_split_without_low_tone_fails(self):
+        tones = [(21.875e6, 1e-6, 0.2), (140.625e6, 0.1, 1.3)]
+        with self.assertRaises(MeasureError):
+            post.split(self.folder("split.dat", tones))
 
     def test_stopped_clock_fails(self):
         folder = self.folder("frontend.dat", [(59.375e6, 0.2, 0.3)], drop_clock=True)

@@ -29,10 +29,10 @@ vin_n in_n_src 0 dc 1.1
 rin_n in_n_src in_n 50
 
 * Bias, clock path and mixers
-xbias_cell ibias_pin vlogic nbias pbias vdd 0 bias
+xbias_cell ibias_pin vlogic nbias pbias mbias vdd 0 bias
 xlimiter clk_pin run clk_gated vdd 0 clock_limiter
 xdivider clk_gated force_set force_clear lo_q lo_qb ck200 vdd 0 divider
-xmixers in_p in_n lo_q lo_qb lo_qb lo_q mix0_p mix0_n mix1_p mix1_n nbias vdd 0 mixers
+xmixers in_p in_n lo_q lo_qb lo_qb lo_q mix0_p mix0_n mix1_p mix1_n mbias vdd 0 mixers
 
 * Loads
 * 150 fF stands for each filter input

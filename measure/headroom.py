@@ -1,0 +1,194 @@
+"""Saturation headroom of the signal path at the full-scale peaks in through mode."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .netlist import flatten, parse_subcircuits
+from .records import MeasureError, print_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP_PORTS = ("vdd 0 in_p in_n clk_pin ibias_pin out0_p out0_n out1_p out1_n test_out ck200 "
+             "run force_set force_clear bias_en sel0 sel1 trim0 trim1 trim2").split()
+COMMON_MODES = (1.05, 1.20)
+PEAK_V = 0.1
+SIGNAL_CELLS = ("mixers", "biquad_n", "biquad_p_core", "output_buffer")
+CHANNEL_INSTANCES = ("xfilter_n{c}", "xfilter_p{c}", "xbuffer{c}")
+MINIMUM_CURRENT_A = 1e-6
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def is_trim_switch(device):
+    return device.gate.rsplit(".", 1)[-1] in ("t0", "t1", "t2") or device.gate in ("trim0", "trim1", "trim2")
+
+
+def channel_devices(devices, channel):
+    """The MOSFETs that carry channel's signal in its through mode.
+
+    In the mixers cell, which is flat and may come from an extracted layout, a device
+    belongs to the channel by its nets: the pair drains and sources and the tail
+    degeneration nodes. The crossed dump devices, gated by lo{c}_n, are off in
+    through mode and are left out.
+    """
+    mixer_nets = re.compile(rf"\.(d{channel}|s{channel}|t{channel})_[pn]$")
+    prefixes = tuple(f"xdut.{pattern.format(c=channel)}." for pattern in CHANNEL_INSTANCES)
+    chosen = []
+    for device in devices:
+        if device.cell not in SIGNAL_CELLS or is_trim_switch(device):
+            continue
+        if device.cell == "mixers":
+            touches = any(mixer_nets.search(node) for node in (device.drain, device.source))
+            dump = device.gate == ("xdut.lo_qb" if channel == 0 else "xdut.lo_q")
+            if touches and not dump:
+                chosen.append(device)
+        elif device.path.startswith(prefixes):
+            chosen.append(device)
+    return chosen
+
+
+def case_name(channel, common_mode, sign):
+    return f"ch{channel}_cm{round(common_mode * 100):03d}_{'pos' if sign > 0 else 'neg'}"
+
+
+def control_lines(devices_by_channel, supply, folder):
+    """The control block: one operating point per channel, common mode and peak."""
+    level = f"{supply:g}"
+    lines = [".control", "option rshunt=1e12"]
+    for channel, devices in devices_by_channel.items():
+        force_set, force_clear = (level, "0") if channel == 0 else ("0", level)
+        select0, select1 = (level, "0") if channel == 0 else ("0", level)
+        lines += [
+            f"alter @vrun[pwl] = [ 0 0 1 0 ]",
+            f"alter @vforce_set[pwl] = [ 0 {force_set} 1 {force_set} ]",
+            f"alter @vforce_clear[pwl] = [ 0 {force_clear} 1 {force_clear} ]",
+            f"alter @vsel0[pwl] = [ 0 {select0} 1 {select0} ]",
+            f"alter @vsel1[pwl] = [ 0 {select1} 1 {select1} ]",
+        ]
+        for common_mode in COMMON_MODES:
+            for sign in (1, -1):
+                name = case_name(channel, common_mode, sign)
+                lines += [
+                    f"alter vin_p_dc dc = {common_mode + sign * PEAK_V:.4f}",
+                    f"alter vin_n_dc dc = {common_mode - sign * PEAK_V:.4f}",
+                    "op",
+                ]
+                names = []
+                for index, device in enumerate(devices):
+                    lines.append(f"let h{index} = abs(@{device.probe}[vds]) - abs(@{device.probe}[vdsat])")
+                    lines.append(f"let c{index} = abs(@{device.probe}[id])")
+                    names += [f"h{index}", f"c{index}"]
+                for start in range(0, len(names), 40):
+                    redirect = ">" if start == 0 else ">>"
+                    lines.append(f"print {' '.join(names[start:start + 40])} {redirect} {folder / name}.txt")
+    lines += [".endc", ".end"]
+    return lines
+
+
+def read_case(path, count):
+    """Headroom and current of each device from one printed operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*([hc]\d+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: unparsed line {line.strip()[:60]!r}")
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed value {match.group(2)!r}") from None
+    result = []
+    for index in range(count):
+        if f"h{index}" not in values or f"c{index}" not in values:
+            raise MeasureError(f"{path}: no value for device {index}")
+        result.append((values[f"h{index}"], values[f"c{index}"]))
+    return result
+
+
+def worst(cases):
+    """Smallest headroom over every conducting device of every case.
+
+    cases maps a case name to a list of (device name, headroom, current). Devices
+    that carry less than a microampere are off and are left out.
+    """
+    best = None
+    for case, rows in cases.items():
+        for name, headroom, current in rows:
+            if current < MINIMUM_CURRENT_A:
+                continue
+            if best is None or headroom < best[0]:
+                best = (headroom, case, name)
+    if best is None:
+        raise MeasureError("no conducting device to judge")
+    return best
+
+
+def build_deck(folder, header, netlist, supply):
+    """Write the deck and return the chosen devices by channel."""
+    top = (ROOT / "spice" / "currentmixsplit.spice").read_text()
+    fixture = (ROOT / "benches" / "include" / "fixture.spice").read_text()
+    subcircuits = parse_subcircuits(Path(netlist).read_text() + "\n" + top)
+    devices = flatten(subcircuits, "currentmixsplit", "xdut", TOP_PORTS)
+    chosen = {channel: channel_devices(devices, channel) for channel in (0, 1)}
+    for channel, found in chosen.items():
+        cells = {device.cell for device in found}
+        if cells != set(SIGNAL_CELLS):
+            raise MeasureError(f"channel {channel}: signal path cells found {sorted(cells)}")
+    lines = ["* headroom: signal path at the full-scale peaks, through mode",
+             f".include {header}", f".include {netlist}", top, fixture]
+    lines += control_lines(chosen, supply, folder)
+    (folder / "headroom.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return chosen
+
+
+def run(folder, header, netlist, supply):
+    chosen = build_deck(folder, header, netlist, supply)
+    print(f"headroom: {sum(len(found) for found in chosen.values())} devices in both channels")
+    result = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "headroom.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error|simulation interrupted", result.stdout + result.stderr,
+                                           re.IGNORECASE | re.MULTILINE):
+        raise MeasureError(f"ngspice failed, see {folder / 'headroom.log'}")
+
+    # Gather every case
+    cases = {}
+    figures = {}
+    for channel, found in chosen.items():
+        for common_mode in COMMON_MODES:
+            for sign in (1, -1):
+                name = case_name(channel, common_mode, sign)
+                values = read_case(folder / f"{name}.txt", len(found))
+                cases[name] = [(device.path, headroom, current)
+                               for device, (headroom, current) in zip(found, values)]
+                figures[f"{name}_v"] = worst({name: cases[name]})[0]
+    margin, case, device = worst(cases)
+    print(f"headroom: worst {margin:.4f} V on {device} in {case}")
+    figures["min_margin_v"] = margin
+    return figures
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"headroom: the sign-off environment is incomplete ({error})", file=sys.stderr)
+        return 2
+    try:
+        print_figures(run(folder, header, netlist, supply))
+    except MeasureError as error:
+        print(f"headroom failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
