@@ -6,18 +6,27 @@ CORNER ?= tt
 PYTHON ?= python3
 RUN ?= of the last make signoff
 
-.PHONY: all check test signoff bench sample-delay cpu results plots pending clean
+.PHONY: all check test layout layout-plot signoff bench sample-delay cpu results plots pending clean
 
 all: signoff
 
-# Run the measurement tests, then the whole sign-off
-check: test signoff
+# Run the measurement tests, draw the layout, then the whole sign-off
+check: test layout signoff
 
 test:
 	$(PYTHON) -m unittest discover -v -s tests -t .
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/mixers.toml
+
+# Draw the mixers into build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mixers.tcl
+
+# Plot the mixers layout for the documents
+layout-plot: layout
+	$(PYTHON_EXE) scripts/layout_plot.py build/layout/mixers.gds doc/plots/mixers_layout.png
 
 # Run one bench at one corner while designing
 bench:

@@ -11,6 +11,13 @@
 .csparam fin={fin}
 .csparam lo_low={lo_low}
 
+* Bias and filter cells
+* The models configuration supplies these itself and drops the copies. The
+* mixers configuration lists the mixers alone, so it takes them from here.
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/biquad_n.spice
+.include $ROOT/spice/biquad_p.spice
+
 * Supply and bias
 vdd vdd 0 {vdd}
 vdd_mix vdd_mix 0 {vdd}

@@ -47,17 +47,4 @@ xdump1_nn out1_n lo1_n d1_n vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=3 ad=
 xload1_p vdd out1_p vss sky130_fd_pr__res_high_po w=12 l=21.2  $ output level, 12 um wide for channel gain matching
 xload1_n vdd out1_n vss sky130_fd_pr__res_high_po w=12 l=21.2  $ output level, 12 um wide for channel gain matching
 
-* Wire loads
-cw_s0_p s0_p vss 10f
-cw_s0_n s0_n vss 10f
-cw_d0_p d0_p vss 15f
-cw_d0_n d0_n vss 15f
-cw_out0_p out0_p vss 20f
-cw_out0_n out0_n vss 20f
-cw_s1_p s1_p vss 10f
-cw_s1_n s1_n vss 10f
-cw_d1_p d1_p vss 15f
-cw_d1_n d1_n vss 15f
-cw_out1_p out1_p vss 20f
-cw_out1_n out1_n vss 20f
 .ends
