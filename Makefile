@@ -17,16 +17,19 @@ test:
 	$(PYTHON) -m unittest discover -v -s tests -t .
 
 signoff: layout
-	signoff run $(CONFIG)
 	signoff run signoff/mixers.toml
+	signoff run $(CONFIG)
 
 # Draw the mixers into build/layout
+# A script error leaves Magic running to its end, so the GDS is checked for.
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mixers.tcl
+	rm -f build/layout/mixers.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mixers.tcl < /dev/null
+	test -f build/layout/mixers.gds
 
 # Plot the mixers layout for the documents
 layout-plot: layout
-	$(PYTHON_EXE) scripts/layout_plot.py build/layout/mixers.gds doc/plots/mixers_layout.png
+	klayout -zz -r scripts/layout_plot.py -rd gds=build/layout/mixers.gds -rd png=doc/plots/mixers_layout.png
 
 # Run one bench at one corner while designing
 bench:

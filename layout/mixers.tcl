@@ -1,13 +1,15 @@
 # Mixers layout, both channels
 
 # Device sizes, as in the schematic
+# A tail_deg length of zero leaves the tail sources on vss.
 set size {
-    in   {w 200 l 0.25 nf 20}
-    tail {w 160 l 0.5 nf 10}
-    on   {w 36 l 0.15 nf 6}
-    dump {w 18 l 0.15 nf 3}
-    deg  {w 12 l 22.2}
-    load {w 12 l 21.2}
+    in       {w 200 l 0.25 nf 20}
+    tail     {w 160 l 0.5 nf 10}
+    on       {w 36 l 0.15 nf 6}
+    dump     {w 18 l 0.15 nf 3}
+    deg      {w 12 l 22.2}
+    load     {w 12 l 21.2}
+    tail_deg {w 12 l 0}
 }
 
 # Start from empty cells, because load reads any earlier copy
@@ -36,6 +38,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Read the bounding box of the cell being edited, in um
+# Box values come in the internal unit of the kit's magicrc, 5 nm.
 proc cell_box {} {
     select top cell
     set values [box values]
@@ -56,7 +59,7 @@ proc draw_mos {name model w l nf ring} {
     }
     sky130::${model}_draw $p
 
-    # Stripe pitch of the generator, which widens the gap for short gates
+    # Stripe pitch of the generator, at least 0.48 um for the shortest gates
     set pitch [expr {max($l + 0.29, 0.48)}]
     set finger [expr {$w / $nf}]
     set half_stripes [expr {$nf * $pitch / 2.0}]
@@ -86,7 +89,7 @@ proc draw_mos {name model w l nf ring} {
         }
     }
 
-    set cells($name) [dict create box [cell_box] kind mos \
+    set cells($name) [dict create box [cell_box] \
         a [expr {$a_low + $band / 2.0}] b [expr {$b_high - $band / 2.0}] \
         gate [expr {$top + 0.31}] ring [expr {-$top - 0.785}] \
         span [expr {$half_gates + 0.145}]]
@@ -104,12 +107,15 @@ proc draw_resistor {name w l} {
     dict set p w $w
     dict set p l $l
     sky130::sky130_fd_pr__res_high_po_5p73_draw $p
-    set cells($name) [dict create box [cell_box] kind resistor \
+    set cells($name) [dict create box [cell_box] \
         top [expr {$l / 2.0 + 1.0}] bottom [expr {-$l / 2.0 - 1.0}]]
     save $name
 }
 
 # Build the device cells
+# Only the tails carry m1 on their rings, which ties the substrate to vss in
+# metal. The other rings reach vss through the substrate.
+puts "mixers: drawing the devices"
 dict with size {
     draw_mos mixers_in sky130_fd_pr__nfet_01v8_lvt [expr {[dict get $in w] / 2.0}] \
         [dict get $in l] [expr {[dict get $in nf] / 2}] 0
@@ -121,6 +127,10 @@ dict with size {
         [dict get $dump l] [dict get $dump nf] 0
     draw_resistor mixers_deg [dict get $deg w] [dict get $deg l]
     draw_resistor mixers_load [dict get $load w] [dict get $load l]
+    set tail_degenerated [expr {[dict get $tail_deg l] > 0}]
+    if {$tail_degenerated} {
+        draw_resistor mixers_tail_deg [dict get $tail_deg w] [dict get $tail_deg l]
+    }
 }
 
 # Rows from the bottom, each cell with its terminal taps
@@ -132,8 +142,11 @@ set dummy_load {mixers_load 0 {{top -2 vss down} {bottom -2 vss down}}}
 proc deg {net_top net_bottom flip} {
     return [list mixers_deg $flip [list [list top -3 $net_top up] [list bottom 3 $net_bottom up]]]
 }
-proc tail {net flip} {
-    return [list mixers_tail $flip [list {a -2.4 vss down} [list b 0 $net {down up}] \
+proc tail_deg {net flip} {
+    return [list mixers_tail_deg $flip [list [list top -3 $net up] {bottom 3 vss up}]]
+}
+proc tail {net source flip} {
+    return [list mixers_tail $flip [list [list a -2.4 $source down] [list b 0 $net {down up}] \
         {gate 2.4 nbias down} {ring -3.2 vss down}]]
 }
 proc in_low {source drain gate} {
@@ -152,9 +165,20 @@ proc load_resistor {out flip} {
     return [list mixers_load $flip [list [list bottom -4 $out down] [list top 2 vdd up]]]
 }
 
+set sources {vss vss vss vss}
+set resistors [list [deg s0_p s0_n 0] [deg s1_p s1_n 1]]
+set tracks_low {vss nbias s0_p s1_p s0_n s1_n}
+if {$tail_degenerated} {
+    set sources {t0_p t1_p t1_n t0_n}
+    set resistors [list [tail_deg t0_p 0] [tail_deg t1_p 0] {*}$resistors \
+        [tail_deg t1_n 1] [tail_deg t0_n 1]]
+    lappend tracks_low t0_p t1_p t1_n t0_n
+}
+lassign $sources source0_p source1_p source1_n source0_n
 set rows [list \
-    [list $dummy_deg [deg s0_p s0_n 0] [deg s1_p s1_n 1] $dummy_deg] \
-    [list [tail s0_p 0] [tail s1_p 0] [tail s1_n 1] [tail s0_n 1]] \
+    [list $dummy_deg {*}$resistors $dummy_deg] \
+    [list [tail s0_p $source0_p 0] [tail s1_p $source1_p 0] [tail s1_n $source1_n 1] \
+        [tail s0_n $source0_n 1]] \
     [list [in_low s0_p d0_p in_p] [in_low s0_n d0_n in_n] [in_low s1_p d1_p in_p] \
         [in_low s1_n d1_n in_n]] \
     [list [in_high s1_n d1_n in_n] [in_high s1_p d1_p in_p] [in_high s0_n d0_n in_n] \
@@ -165,20 +189,20 @@ set rows [list \
         [commutator dump d0_n out0_p lo0_n 1] [commutator dump d1_n out1_p lo1_n 1] \
         [commutator on d0_n out0_p lo0_p 1] [commutator on d1_n out1_p lo1_p 1] \
         [commutator dump d0_n out0_n lo0_n 1] [commutator dump d1_n out1_n lo1_n 1]] \
-    [list $dummy_load [load_resistor out0_p 0] [load_resistor out1_p 0] [load_resistor out1_n 1] [load_resistor out0_n 1] \
-        $dummy_load]]
+    [list $dummy_load [load_resistor out0_p 0] [load_resistor out1_p 0] \
+        [load_resistor out1_n 1] [load_resistor out0_n 1] $dummy_load]]
 
 # Channels between the rows, tracks from the bottom
-set channels {
-    {vss nbias s0_p s1_p s0_n s1_n}
-    {s0_p s1_p s0_n s1_n}
-    {s0_p s1_p s0_n s1_n in_p in_n d0_p d1_p d0_n d1_n}
-    {d0_p d1_p d0_n d1_n lo0_n lo1_n lo0_p lo1_p}
-    {out0_p out1_p out0_n out1_n vss}
-    {vdd}
-}
+set channels [list \
+    $tracks_low \
+    {s0_p s1_p s0_n s1_n} \
+    {s0_p s1_p s0_n s1_n in_p in_n d0_p d1_p d0_n d1_n} \
+    {d0_p d1_p d0_n d1_n lo0_n lo1_n lo0_p lo1_p} \
+    {out0_p out1_p out0_n out1_n vss} \
+    {vdd}]
 
 # Place the rows, each centred on x = 0
+puts "mixers: placing [llength $rows] rows"
 load mixers -silent
 set y 0.0
 set placed {}
@@ -235,6 +259,7 @@ proc stack {x y dy} {
 }
 
 # Draw every tap: vias at the cell, an m3 column, and vias onto the tracks
+puts "mixers: wiring"
 set columns {}
 set landings {}
 foreach cell $placed {
@@ -310,7 +335,7 @@ foreach first $columns {
 }
 if {$collisions > 0} {
     puts "mixers: $collisions collisions, nothing written"
-    quit -noprompt
+    exit 1
 }
 
 # Draw the tracks; ports run out to the edge, lo1 to the right
