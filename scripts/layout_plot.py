@@ -1,6 +1,4 @@
 # Layout plot of a GDS file
-#
-# Run as: klayout -zz -r scripts/layout_plot.py -rd gds=FILE -rd png=FILE
 
 import os
 
@@ -11,6 +9,7 @@ SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (68, 20), (
          (68, 44), (69, 44), (95, 20), (64, 5), (66, 13)}
 WIDTH = 900
 
+# Read the layout, given as -rd gds=FILE -rd png=FILE
 print(f"layout_plot: reading {gds}")
 view = pya.LayoutView()
 view.load_layout(gds, True)
