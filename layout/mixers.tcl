@@ -9,7 +9,7 @@ set size {
     dump     {w 18 l 0.15 nf 3}
     deg      {w 12 l 22.2}
     load     {w 12 l 21.2}
-    tail_deg {w 12 l 0}
+    tail_deg {w 12 l 3.5}
 }
 
 # Start from empty cells, because load reads any earlier copy
