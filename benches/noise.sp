@@ -13,9 +13,13 @@ ac lin 3 1e6 2e6
 let gain = v(out0_p) - v(out0_n)
 wrdata gain_ch0 gain
 destroy all
-noise v(out0_p, out0_n) vin_p_dc dec 40 1e5 1.2e8
+noise v(out0_p, out0_n) vin_p_dc dec 40 1e5 1.2e8 1
 setplot noise1
 wrdata noise_ch0 onoise_spectrum
+
+* Keep each source's integrated share for the datasheet
+setplot noise2
+print all > noise_parts_ch0
 destroy all
 
 * Measure channel 1

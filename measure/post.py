@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import clock, mixing, response, settling, spectra, timing
+from . import clock, mixing, noise_parts, response, settling, spectra, timing
 from .records import MeasureError, print_figures, read_wrdata
 from .sample_delay import SAMPLE_DELAY_S
 
@@ -152,6 +152,8 @@ def noise(folder):
         figures[f"noise_ch{channel}_uv"] = total * 1e6
         figures[f"dr_ch{channel}_db"] = settling.dynamic_range_db(full_scale, total)
     figures["dr_db"] = min(figures["dr_ch0_db"], figures["dr_ch1_db"])
+    for name, share in noise_parts.shares(folder / "noise_parts_ch0").items():
+        figures[f"share_{name}_pct"] = share
     return figures
 
 

@@ -40,16 +40,65 @@ def cell(values, corner):
     return ""
 
 
-def main(arguments):
-    config, run_name = arguments[0], arguments[1]
-    values_file = ROOT / "build" / "signoff" / Path(config).stem / "spec" / "values.csv"
-    print(f"reading {values_file}")
+def read_values(path):
+    """Row -> [(where, value)] and the set of views of a values.csv."""
+    print(f"reading {path}")
     values = {}
     views = set()
-    with values_file.open() as handle:
+    with Path(path).open() as handle:
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
             views.add(record["netlist"])
+    return values, views
+
+
+def worst(row, values, corner):
+    """Nominal value at the corner, or the worst mismatch sample against the row's limit."""
+    nominal = [value for where, value in values if where == corner]
+    if nominal:
+        return nominal[0]
+    samples = [value for where, value in values if where.startswith(corner + " sample")]
+    if not samples:
+        return None
+    return max(samples) if "max" in row else min(samples)
+
+
+def shift_lines(rows, extracted, schematic, schematic_run):
+    """Table of each row's figure on the schematic and on the extracted mixers."""
+    lines = [
+        "",
+        "Schematic to extracted",
+        "----------------------",
+        "",
+        f"The schematic figures come from {schematic_run}, the same benches with every cell",
+        "simulated from its schematic. A range row shows its worst mismatch sample. The shift is",
+        "the extracted figure minus the schematic one.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Row",
+        "     - Corner",
+        "     - Schematic",
+        "     - Extracted",
+        "     - Shift",
+    ]
+    for row in rows:
+        for corner in CORNERS:
+            before = worst(row, schematic.get(row["name"], []), corner)
+            after = worst(row, extracted.get(row["name"], []), corner)
+            if before is None or after is None:
+                continue
+            lines += [f"   * - {row['name']}", f"     - {corner}", f"     - {before:.4g}",
+                      f"     - {after:.4g}", f"     - {after - before:+.3g} {row.get('unit', '')}".rstrip()]
+    return lines
+
+
+def main(arguments):
+    config, run_name = arguments[0], arguments[1]
+    values_file = ROOT / "build" / "signoff" / Path(config).stem / "spec" / "values.csv"
+    values, views = read_values(values_file)
+    rows = rows_of(config)
 
     lines = [
         "Results",
@@ -68,12 +117,17 @@ def main(arguments):
         "     - Unit",
     ]
     lines += [f"     - {corner}" for corner in CORNERS]
-    for row in rows_of(config):
+    for row in rows:
         row_values = values.get(row["name"], [])
         lines.append(f"   * - {row['name']}")
         lines.append(f"     - {limit_text(row)}")
         lines.append(f"     - {row.get('unit', '')}")
         lines += [f"     - {cell(row_values, corner)}" for corner in CORNERS]
+
+    # Compare with the schematic run
+    if len(arguments) > 2:
+        schematic, _ = read_values(ROOT / arguments[2])
+        lines += shift_lines(rows, values, schematic, arguments[3])
     OUTPUT.write_text("\n".join(lines) + "\n")
     print(f"wrote {OUTPUT}")
     return 0
