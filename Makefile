@@ -6,7 +6,8 @@ CORNER ?= tt
 PYTHON ?= python3
 RUN ?= of the last make signoff
 
-.PHONY: all check test signoff bench sample-delay cpu results plots pending clean
+.PHONY: all check test signoff bench sample-delay cpu results plots pending clean \
+	crossings crossings-run crossings-doc mismatch mismatch-run mismatch-doc
 
 all: signoff
 
@@ -44,3 +45,57 @@ results:
 
 plots:
 	$(PYTHON) scripts/plots.py
+
+# Crossed corners, outside CI
+CROSSINGS_CONFIG := scripts/crossings.toml
+CROSSINGS_OUT := build/crossings
+BLOCK_BENCHES := clock_block mixers_block biquad_n_ac biquad_p_ac filter_chain startup through
+CROSSING_CORNERS = $(shell $(PYTHON) scripts/corners.py corners $(CROSSINGS_CONFIG))
+
+crossings:
+	$(MAKE) crossings-run
+	$(MAKE) crossings-doc
+
+# Run every block bench at one corner at a time, two ngspice processes at once
+crossings-run:
+	rm -rf $(CROSSINGS_OUT)
+	mkdir -p $(CROSSINGS_OUT)
+	echo "$$(date -u '+%Y-%m-%d %H:%M UTC') $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches measure signoff scripts || echo '+changes')" > $(CROSSINGS_OUT)/run.txt
+	for corner in $(CROSSING_CORNERS); do \
+	  echo "crossings: $$corner"; \
+	  /usr/bin/time -f "%U %S %e" -o $(CROSSINGS_OUT)/$$corner.time \
+	    signoff sim $(CROSSINGS_CONFIG) $(BLOCK_BENCHES) --corner $$corner -j 2 \
+	    --out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.log 2>&1; \
+	  echo $$? > $(CROSSINGS_OUT)/$$corner.status; \
+	  tail -n 1 $(CROSSINGS_OUT)/$$corner.log; \
+	done
+
+crossings-doc:
+	$(PYTHON) scripts/corners.py write $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) doc/corners.rst
+
+# Long mismatch set, outside CI
+MISMATCH_SAMPLES ?= 30
+MISMATCH_OUT := build/mismatch
+MISMATCH_SETS = $(shell $(PYTHON) scripts/mismatch.py sets)
+
+mismatch:
+	$(MAKE) mismatch-run
+	$(MAKE) mismatch-doc
+
+# Run each set with fixed seeds 1 to MISMATCH_SAMPLES, two ngspice processes at once
+mismatch-run:
+	rm -rf $(MISMATCH_OUT)
+	mkdir -p $(MISMATCH_OUT)
+	echo "$$(date -u '+%Y-%m-%d %H:%M UTC') $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches measure signoff || echo '+changes')" > $(MISMATCH_OUT)/run.txt
+	for set in $(MISMATCH_SETS); do \
+	  bench=$${set%%:*}; corner=$${set##*:}; \
+	  echo "mismatch: $$bench at $$corner, $(MISMATCH_SAMPLES) samples"; \
+	  /usr/bin/time -f "%U %S %e" -o $(MISMATCH_OUT)/$${bench}_$$corner.time \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) -j 2 \
+	    --out $(MISMATCH_OUT)/$${bench}_$$corner > $(MISMATCH_OUT)/$${bench}_$$corner.log 2>&1; \
+	  echo $$? > $(MISMATCH_OUT)/$${bench}_$$corner.status; \
+	  tail -n 1 $(MISMATCH_OUT)/$${bench}_$$corner.log; \
+	done
+
+mismatch-doc:
+	$(PYTHON) scripts/mismatch.py write $(CONFIG) $(MISMATCH_OUT) doc/mismatch.rst $(MISMATCH_SAMPLES)
