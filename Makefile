@@ -46,10 +46,13 @@ results:
 plots:
 	$(PYTHON) scripts/plots.py
 
+# Date and commit of a long run, marked where the files that it reads differ from the commit
+RUN_STAMP = $$(date -u '+%Y-%m-%d %H:%M UTC') at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- Makefile spice benches measure signoff scripts)" || echo ' with uncommitted changes')
+
 # Crossed corners, outside CI
 CROSSINGS_CONFIG := scripts/crossings.toml
 CROSSINGS_OUT := build/crossings
-BLOCK_BENCHES := clock_block mixers_block biquad_n_ac biquad_p_ac filter_chain startup through
+BLOCK_BENCHES = $(shell $(PYTHON) scripts/corners.py benches)
 CROSSING_CORNERS = $(shell $(PYTHON) scripts/corners.py corners $(CROSSINGS_CONFIG))
 
 crossings:
@@ -60,14 +63,14 @@ crossings:
 crossings-run:
 	rm -rf $(CROSSINGS_OUT)
 	mkdir -p $(CROSSINGS_OUT)
-	echo "$$(date -u '+%Y-%m-%d %H:%M UTC') $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches measure signoff scripts || echo '+changes')" > $(CROSSINGS_OUT)/run.txt
+	echo "$(RUN_STAMP)" > $(CROSSINGS_OUT)/run.txt
 	for corner in $(CROSSING_CORNERS); do \
 	  echo "crossings: $$corner"; \
 	  /usr/bin/time -f "%U %S %e" -o $(CROSSINGS_OUT)/$$corner.time \
 	    signoff sim $(CROSSINGS_CONFIG) $(BLOCK_BENCHES) --corner $$corner -j 2 \
 	    --out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.log 2>&1; \
 	  echo $$? > $(CROSSINGS_OUT)/$$corner.status; \
-	  tail -n 1 $(CROSSINGS_OUT)/$$corner.log; \
+	  grep -E "missed|failed" $(CROSSINGS_OUT)/$$corner.log || true; \
 	done
 
 crossings-doc:
@@ -86,7 +89,8 @@ mismatch:
 mismatch-run:
 	rm -rf $(MISMATCH_OUT)
 	mkdir -p $(MISMATCH_OUT)
-	echo "$$(date -u '+%Y-%m-%d %H:%M UTC') $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches measure signoff || echo '+changes')" > $(MISMATCH_OUT)/run.txt
+	echo "$(RUN_STAMP)" > $(MISMATCH_OUT)/run.txt
+	echo $(MISMATCH_SAMPLES) > $(MISMATCH_OUT)/samples.txt
 	for set in $(MISMATCH_SETS); do \
 	  bench=$${set%%:*}; corner=$${set##*:}; \
 	  echo "mismatch: $$bench at $$corner, $(MISMATCH_SAMPLES) samples"; \
@@ -94,8 +98,8 @@ mismatch-run:
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) -j 2 \
 	    --out $(MISMATCH_OUT)/$${bench}_$$corner > $(MISMATCH_OUT)/$${bench}_$$corner.log 2>&1; \
 	  echo $$? > $(MISMATCH_OUT)/$${bench}_$$corner.status; \
-	  tail -n 1 $(MISMATCH_OUT)/$${bench}_$$corner.log; \
+	  grep -E "missed|failed" $(MISMATCH_OUT)/$${bench}_$$corner.log || true; \
 	done
 
 mismatch-doc:
-	$(PYTHON) scripts/mismatch.py write $(CONFIG) $(MISMATCH_OUT) doc/mismatch.rst $(MISMATCH_SAMPLES)
+	$(PYTHON) scripts/mismatch.py write $(CONFIG) $(MISMATCH_OUT) doc/mismatch.rst $$(cat $(MISMATCH_OUT)/samples.txt)

@@ -21,18 +21,18 @@ BLOCKS = [
 ]
 
 # Why each crossing is run
+SKEWED = ("The nMOS and pMOS follower shifts cancel only while both devices move together,"
+          " so each skewed corner is run at both ends of supply, temperature and passives.")
 WHY = {
     "ss_cold_hv": "Slow and cold at high supply.",
     "ff_hot_lv": "Fast and hot at low supply.",
     "ff_cold_rc_high": "Fast devices against slow passives.",
     "ss_hot_rc_low": "Slow devices against fast passives.",
-    "ss_cold_rc_low": "The loop margin is least at ss_cold, and low capacitors raise the loop's crossover.",
-    "sf_hot": "Slow nMOS followers shift the level down most and fast pMOS followers shift it back least,"
-              " at low supply and hot.",
-    "sf_cold": "Slow nMOS against fast pMOS at high supply, cold and low passives.",
-    "fs_hot": "Slow pMOS at low supply and hot, for the lo rise, the lo crossing and the biquad_p headroom.",
-    "fs_cold": "Fast nMOS followers and slow pMOS followers raise the output level most,"
-               " at high supply, cold and low passives.",
+    "ss_cold_rc_low": "The biquad_p loop margin is least at ss_cold, and low capacitors raise the loop's crossover.",
+    "sf_hot": SKEWED,
+    "sf_cold": SKEWED,
+    "fs_hot": SKEWED,
+    "fs_cold": SKEWED,
 }
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -116,9 +116,18 @@ def shown(entry, unit=""):
     worst, least, greatest, status = entry
     if worst is None:
         return "not measured"
-    if status.startswith("measured") and abs(greatest - least) > 1e-9 * max(1.0, abs(least)):
-        return f"{least:.4g} to {greatest:.4g}"
+    if status.startswith("measured") and least != greatest:
+        return span_text(least, greatest)
     return f"{worst:.4g}" + " missed" * status.startswith("missed")
+
+
+def span_text(least, greatest, unit=""):
+    """A range with enough digits to tell its ends apart, up to six."""
+    for digits in range(4, 7):
+        low, high = f"{least:.{digits}g}", f"{greatest:.{digits}g}"
+        if low != high:
+            return f"{low} to {high}{unit}"
+    return f"{low}{unit}"
 
 
 def list_table(header, rows, widths=None):
@@ -228,7 +237,7 @@ def write(config, folder, output, root=ROOT):
             span = (min(numbers), max(numbers)) if numbers else None
             unit = f" {row['unit']}" if row.get("unit") else ""
             cells = [f"{row['name']} ({row['figure'].split('.')[1]})", limit_text(row, unit),
-                     f"{span[0]:.4g} to {span[1]:.4g}{unit}" if span else "not measured"]
+                     span_text(*span, unit) if span else "not measured"]
             bounded = "min" in row or "max" in row
             for name in crossings:
                 entry = results[name]["entries"][row["name"]]

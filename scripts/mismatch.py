@@ -169,8 +169,8 @@ def write(config, folder, output, count):
                 summary_rows.append([f"{figure} ({row})", corner, "not measured", "", "", "", limit_text(low, high)])
                 continue
             mean, sigma, (seed, value) = summary(found[row], low, high)
-            summary_rows.append([f"{figure} ({row})", corner, f"{mean:.4g} {unit}".strip(), f"{sigma:.3g}",
-                                 f"{value:.4g} (seed {seed})", str(len(found[row])), limit_text(low, high)])
+            summary_rows.append([f"{figure} ({row})", corner, f"{mean:.5g} {unit}".strip(), f"{sigma:.3g}",
+                                 f"{value:.5g} (seed {seed})", str(len(found[row])), limit_text(low, high)])
     lines += table(["Figure", "Corner", "Mean", "Sigma", "Worst", "Samples", "Limit"], summary_rows)
 
     # Every sample

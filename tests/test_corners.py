@@ -92,6 +92,8 @@ class Parts(unittest.TestCase):
         self.assertEqual(corners.shown((-54.2, -54.2, -54.2, "missed on the schematic")), "-54.2 missed")
         self.assertEqual(corners.shown((150.0, 150.0, 170.0, "measured on the schematic")), "150 to 170")
         self.assertEqual(corners.shown((None, None, None, "not measured")), "not measured")
+        self.assertEqual(corners.shown((49.99993, 49.99993, 50.00193, "measured")), "50 to 50.002")
+        self.assertEqual(corners.span_text(3.0, 3.0, " V"), "3 V")
 
 
 class Document(unittest.TestCase):
