@@ -5,8 +5,10 @@ BENCH ?= split
 CORNER ?= tt
 PYTHON ?= python3
 RUN ?= of the last make signoff
+JOBS ?= 2
 
-.PHONY: all check test layout layout-plot signoff bench sample-delay cpu results plots pending clean
+.PHONY: all check test layout layout-plot signoff bench sample-delay cpu results plots pending clean \
+	crossings crossings-run crossings-doc mismatch mismatch-run mismatch-doc
 
 all: signoff
 
@@ -56,3 +58,61 @@ results:
 
 plots:
 	$(PYTHON) scripts/plots.py
+
+# Date and commit of a long run, marked where the files that it reads differ from the commit
+RUN_STAMP = $$(date -u '+%Y-%m-%d %H:%M UTC') at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- Makefile spice benches measure signoff scripts)" || echo ' with uncommitted changes')
+
+# Crossed corners, outside CI
+CROSSINGS_CONFIG := scripts/crossings.toml
+CROSSINGS_OUT := build/crossings
+BLOCK_BENCHES = $(shell $(PYTHON) scripts/corners.py benches)
+CROSSING_CORNERS = $(shell $(PYTHON) scripts/corners.py corners $(CROSSINGS_CONFIG))
+
+crossings:
+	$(MAKE) crossings-run
+	$(MAKE) crossings-doc
+
+# Run every block bench at one corner at a time, two ngspice processes at once
+crossings-run:
+	rm -rf $(CROSSINGS_OUT)
+	mkdir -p $(CROSSINGS_OUT)
+	echo "$(RUN_STAMP)" > $(CROSSINGS_OUT)/run.txt
+	for corner in $(CROSSING_CORNERS); do \
+	  echo "crossings: $$corner"; \
+	  /usr/bin/time -f "%U %S %e" -o $(CROSSINGS_OUT)/$$corner.time \
+	    signoff sim $(CROSSINGS_CONFIG) $(BLOCK_BENCHES) --corner $$corner -j $(JOBS) \
+	    --out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.log 2>&1; \
+	  echo $$? > $(CROSSINGS_OUT)/$$corner.status; \
+	  grep -E "missed|failed" $(CROSSINGS_OUT)/$$corner.log || true; \
+	done
+
+crossings-doc:
+	$(PYTHON) scripts/corners.py write $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) doc/corners.rst
+
+# Long mismatch set, outside CI
+MISMATCH_SAMPLES ?= 30
+MISMATCH_OUT := build/mismatch
+MISMATCH_SETS = $(shell $(PYTHON) scripts/mismatch.py sets)
+
+mismatch:
+	$(MAKE) mismatch-run
+	$(MAKE) mismatch-doc
+
+# Run each set with fixed seeds 1 to MISMATCH_SAMPLES, two ngspice processes at once
+mismatch-run:
+	rm -rf $(MISMATCH_OUT)
+	mkdir -p $(MISMATCH_OUT)
+	echo "$(RUN_STAMP)" > $(MISMATCH_OUT)/run.txt
+	echo $(MISMATCH_SAMPLES) > $(MISMATCH_OUT)/samples.txt
+	for set in $(MISMATCH_SETS); do \
+	  bench=$${set%%:*}; corner=$${set##*:}; \
+	  echo "mismatch: $$bench at $$corner, $(MISMATCH_SAMPLES) samples"; \
+	  /usr/bin/time -f "%U %S %e" -o $(MISMATCH_OUT)/$${bench}_$$corner.time \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
+	    --out $(MISMATCH_OUT)/$${bench}_$$corner > $(MISMATCH_OUT)/$${bench}_$$corner.log 2>&1; \
+	  echo $$? > $(MISMATCH_OUT)/$${bench}_$$corner.status; \
+	  grep -E "missed|failed" $(MISMATCH_OUT)/$${bench}_$$corner.log || true; \
+	done
+
+mismatch-doc:
+	$(PYTHON) scripts/mismatch.py write $(CONFIG) $(MISMATCH_OUT) doc/mismatch.rst $$(cat $(MISMATCH_OUT)/samples.txt)
