@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import clock, mixing, response, settling, spectra, timing
-from .records import MeasureError, print_figures, read_wrdata
+from . import clock, mixing, response, settling, spectra, stress, timing
+from .records import MeasureError, print_figures, read_raw, read_wrdata
 from .sample_delay import SAMPLE_DELAY_S
 
 PERIOD_S = 5e-9
@@ -193,6 +193,19 @@ def startup(folder):
             "limiter_ns": 1e9 * limiter_ready, "toggle_ns": 1e9 * toggle_ready}
 
 
+def stress_figures(folder, root=None):
+    """Largest terminal voltage of every front-end MOSFET over the whole record."""
+    root = Path(root or Path(__file__).resolve().parent.parent)
+    cell, devices = stress.front_end_devices(root)
+    print(f"{len(devices)} MOSFETs in {cell}")
+    time, vectors = read_raw(folder / "stress.raw", min_rows=1000)
+    worst = stress.worst_terminal_voltage(devices, time, vectors)
+    label = "v" + "".join(terminal[0] for terminal in worst.pair)
+    print(f"worst device {worst.device}, {label} {worst.volts:.4f} V at {worst.time * 1e9:.3f} ns"
+          f" ({worst.pair[0]} {worst.nets[0]}, {worst.pair[1]} {worst.nets[1]})")
+    return {"max_v": worst.volts}
+
+
 BENCHES = {
     "split": split,
     "frontend": frontend,
@@ -203,6 +216,7 @@ BENCHES = {
     "clock": clock_figures,
     "supply": supply,
     "startup": startup,
+    "stress": stress_figures,
 }
 
 

@@ -78,3 +78,51 @@ def print_figures(figures):
         if value is None or not np.isfinite(value):
             raise MeasureError(f"figure {name} has no value")
         print(f"{name} = {value:.6g}")
+
+
+def read_raw(path, min_rows=2):
+    """Read a real ngspice binary raw file. Returns the scale and a dict of every vector by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+
+    # Parse the header
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    for number, line in enumerate(header):
+        if line.startswith("\t"):
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
+                raise MeasureError(f"{path}: garbled variable line {line.strip()[:60]!r}")
+            names.append(parts[1])
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header lacks the variable or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise MeasureError(f"{path}: complex raw files are not read here")
+    if count != len(names) or count < 2:
+        raise MeasureError(f"{path}: {len(names)} variables listed, header says {count}")
+
+    # Read the values
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path}: {len(body)} bytes of values, {8 * count * points} expected")
+    if points < min_rows:
+        raise MeasureError(f"{path}: {points} points, at least {min_rows} needed")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: record holds nan or inf")
+    scale = table[:, 0]
+    if np.any(np.diff(scale) <= 0):
+        raise MeasureError(f"{path}: scale {names[0]} does not increase")
+    return scale, {name: table[:, column] for column, name in enumerate(names) if column > 0}

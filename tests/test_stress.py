@@ -1,0 +1,206 @@
+"""Known-answer tests of the terminal-voltage measurement."""
+
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from measure import post, stress
+from measure.records import MeasureError, read_raw
+
+NETLIST = """* Two-level test cell
+
+.subckt pair in out vdd vss
+* Inverter
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
++ pd=2.58 ps=2.58 $ split over two lines
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xc out vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends
+
+.subckt top a y vdd vss
+xfirst a mid vdd vss pair
+xsecond mid y vdd vss pair
+xload y lift vss lift sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+.ends
+"""
+
+FIXTURE = """* fixture
+vdd vdd 0 1.8
+xdut a_pin y_pin vdd 0 top
+"""
+
+
+def write_raw(path, time, vectors):
+    """Write an ngspice binary raw file."""
+    names = ["time"] + list(vectors)
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
+    lines += [f"\t{number}\t{name}\t{'time' if number == 0 else 'voltage'}" for number, name in enumerate(names)]
+    table = np.column_stack([time] + [vectors[name] for name in names[1:]]).astype("<f8")
+    Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
+
+
+class Flattening(unittest.TestCase):
+    def setUp(self):
+        folder = Path(tempfile.mkdtemp())
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(NETLIST)
+        self.fixture = folder / "fixture.spice"
+        self.fixture.write_text(FIXTURE)
+
+    def devices(self):
+        library = stress.read_subcircuits([self.netlist])
+        nets, cell = stress.find_instance([self.fixture], "xdut")
+        return stress.flatten(library, cell, "xdut", nets)
+
+    def test_nets_follow_the_hierarchy(self):
+        print("checking flattened net names")
+        devices = {device.name: device for device in self.devices()}
+        self.assertEqual(sorted(devices), ["xdut.xfirst.xn", "xdut.xfirst.xp", "xdut.xload",
+                                           "xdut.xsecond.xn", "xdut.xsecond.xp"])
+        first = devices["xdut.xfirst.xn"]
+        self.assertEqual((first.drain, first.gate, first.source, first.body), ("xdut.mid", "a_pin", "0", "0"))
+        second = devices["xdut.xsecond.xp"]
+        self.assertEqual((second.drain, second.gate, second.source, second.body), ("y_pin", "xdut.mid", "vdd", "vdd"))
+        load = devices["xdut.xload"]
+        self.assertEqual((load.drain, load.gate, load.source), ("y_pin", "xdut.lift", "0"))
+
+    def test_unknown_cell_fails(self):
+        print("checking that an unknown cell fails")
+        self.netlist.write_text(NETLIST.replace("vss pair", "vss pear", 1))
+        with self.assertRaises(MeasureError):
+            self.devices()
+
+    def test_wrong_port_count_fails(self):
+        print("checking that a short instance fails")
+        self.netlist.write_text(NETLIST.replace("xsecond mid y vdd vss pair", "xsecond mid y vdd pair"))
+        with self.assertRaises(MeasureError):
+            self.devices()
+
+    def test_missing_ends_fails(self):
+        print("checking that a subcircuit without .ends fails")
+        self.netlist.write_text(NETLIST.rsplit(".ends", 1)[0])
+        with self.assertRaises(MeasureError):
+            self.devices()
+
+    def test_project_netlists_flatten(self):
+        print("flattening the project's front end")
+        root = Path(__file__).resolve().parent.parent
+        cell, devices = stress.front_end_devices(root)
+        names = {device.name for device in devices}
+        self.assertEqual(cell, "currentmixsplit")
+        self.assertIn("xdut.xdivider.xdqb_p", names)
+        self.assertGreater(len(devices), 200)
+        self.assertEqual(len(names), len(devices))
+
+    def test_bench_saves_every_net(self):
+        print("checking the stress bench's save list against the netlists")
+        root = Path(__file__).resolve().parent.parent
+        _, devices = stress.front_end_devices(root)
+        committed = (root / "benches" / "include" / "stress_save.ctl").read_text().split()
+        saved = {token for token in committed if token.startswith("v(")}
+        wanted = {f"v({net})" for net in stress.record_nets(devices)}
+        self.assertEqual(sorted(wanted - saved), [], "regenerate with python3 -m measure.stress")
+
+
+class WorstTerminalVoltage(unittest.TestCase):
+    time = np.linspace(0, 10e-9, 101)
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.netlist = self.folder / "cells.spice"
+        self.netlist.write_text(NETLIST)
+        fixture = self.folder / "fixture.spice"
+        fixture.write_text(FIXTURE)
+        library = stress.read_subcircuits([self.netlist])
+        nets, cell = stress.find_instance([fixture], "xdut")
+        self.devices = stress.flatten(library, cell, "xdut", nets)
+
+    def vectors(self, mid_peak=1.2, lift_peak=1.0):
+        """Supply at 1.8 V, a bump on xdut.mid at 3 ns and one on xdut.lift at 7 ns."""
+        bump = lambda centre, height: height * np.exp(-((self.time - centre) / 0.3e-9) ** 2)
+        return {
+            "v(vdd)": np.full_like(self.time, 1.8),
+            "v(a_pin)": np.full_like(self.time, 0.3),
+            "v(xdut.mid)": bump(3e-9, mid_peak),
+            "v(y_pin)": np.full_like(self.time, 0.2),
+            "v(xdut.lift)": bump(7e-9, lift_peak),
+        }
+
+    def test_known_worst(self):
+        print("checking a known worst: a 2.0 V gate bump")
+        worst = stress.worst_terminal_voltage(self.devices, self.time, self.vectors(lift_peak=2.0))
+        self.assertAlmostEqual(worst.volts, 2.0, places=6)
+        self.assertEqual(worst.device, "xdut.xload")
+        self.assertEqual(worst.pair, ("gate", "source"))
+        self.assertEqual(worst.nets, ("xdut.lift", "0"))
+        self.assertAlmostEqual(worst.time, 7e-9, delta=1e-12)
+
+    def test_supply_across_a_device(self):
+        print("checking the supply across an idle pMOS")
+        worst = stress.worst_terminal_voltage(self.devices, self.time, self.vectors())
+        # mid rests at 0 V, so the first pMOS holds the whole 1.8 V from drain to source
+        self.assertAlmostEqual(worst.volts, 1.8, places=6)
+        self.assertEqual(worst.device, "xdut.xfirst.xp")
+        self.assertEqual(worst.pair, ("drain", "source"))
+
+    def test_worst_in_both_orders(self):
+        print("checking the worst with unequal values in both orders")
+        gate = stress.worst_terminal_voltage(self.devices, self.time, self.vectors(mid_peak=-0.4, lift_peak=2.3))
+        self.assertAlmostEqual(gate.volts, 2.3, places=6)
+        self.assertEqual(gate.device, "xdut.xload")
+        self.assertEqual(gate.pair, ("gate", "source"))
+        self.assertAlmostEqual(gate.time, 7e-9, delta=1e-12)
+        drain = stress.worst_terminal_voltage(self.devices, self.time, self.vectors(mid_peak=-0.6, lift_peak=2.3))
+        # mid at -0.6 V puts 2.4 V from drain to source across the first pMOS
+        self.assertAlmostEqual(drain.volts, 2.4, places=6)
+        self.assertEqual(drain.device, "xdut.xfirst.xp")
+        self.assertEqual(drain.pair, ("drain", "source"))
+        self.assertAlmostEqual(drain.time, 3e-9, delta=1e-12)
+
+    def test_sign_does_not_hide_a_peak(self):
+        print("checking that a negative gate voltage counts by magnitude")
+        worst = stress.worst_terminal_voltage(self.devices, self.time, self.vectors(lift_peak=-2.1))
+        # The gate dips to -2.1 V under a drain at 0.2 V
+        self.assertAlmostEqual(worst.volts, 2.3, places=6)
+        self.assertEqual(worst.device, "xdut.xload")
+        self.assertEqual(worst.pair, ("gate", "drain"))
+
+    def test_missing_net_fails_with_its_name(self):
+        print("checking that a missing net fails and is named")
+        vectors = self.vectors()
+        del vectors["v(xdut.lift)"]
+        with self.assertRaises(MeasureError) as caught:
+            stress.worst_terminal_voltage(self.devices, self.time, vectors)
+        self.assertIn("xdut.lift", str(caught.exception))
+
+    def test_post_reads_the_record(self):
+        print("checking the bench figure through a raw record")
+        write_raw(self.folder / "stress.raw", self.time, self.vectors(lift_peak=2.3))
+        time, vectors = read_raw(self.folder / "stress.raw")
+        self.assertEqual(len(time), len(self.time))
+        worst = stress.worst_terminal_voltage(self.devices, time, vectors)
+        self.assertAlmostEqual(worst.volts, 2.3, places=3)
+
+    def test_garbled_record_fails(self):
+        print("checking that a garbled record fails")
+        path = self.folder / "stress.raw"
+        write_raw(path, self.time, self.vectors())
+        data = path.read_bytes()
+        path.write_bytes(data[:-100])
+        with self.assertRaises(MeasureError):
+            read_raw(path)
+        path.write_bytes(data.replace(b"No. Points: 101", b"No. Points: x01"))
+        with self.assertRaises(MeasureError):
+            read_raw(path)
+
+    def test_missing_record_fails(self):
+        print("checking that a missing record fails")
+        with self.assertRaises(MeasureError):
+            post.stress_figures(self.folder / "absent")
+
+
+if __name__ == "__main__":
+    unittest.main()
