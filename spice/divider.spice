@@ -20,16 +20,8 @@ xckb_n1 ckb clk ckb_x vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xckb_n2 ckb_x free vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xckb_p1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xckb_p2 ckb free vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xck_n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xck_p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Clock ties
-* Crossed inverters pull ck and ckb onto common crossings, because a clock edge that runs ahead
-* of its complement couples into the slave outputs while the slave is still open
-xtck_n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtck_p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtckb_n ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtckb_p ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck_n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xck_p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * Master latch, open while ck is low
 * The stacks are narrow, because only the keepers hold m and mb once the latch shuts, and the
@@ -55,7 +47,7 @@ xmdb_p mb ckb mb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xmdb_n mb ck mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Slave latch, open while ck is high
-xsa_p1 sa_p mb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ q edges under 130 ps for duty mismatch
+xsa_p1 sa_p mb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ q rises within 170 ps and falls within 100 ps over the corners, for duty mismatch
 xsa_p2 q ckb sa_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xsa_n2 q ck sa_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsa_n1 sa_n mb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -63,10 +55,6 @@ xsb_p1 sb_p m vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd
 xsb_p2 qb ckb sb_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xsb_n2 qb ck sb_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsb_n1 sb_n m vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* Slave hold capacitors
-xcq_hold q vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ spreads the clock edge's channel charge, which overshot q by 0.1 V
-xcqb_hold qb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Slave set and clear
 xfq_p q set_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overrides the keepers
@@ -91,7 +79,7 @@ xskb_n2 skb_x q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218
 * Q chain
 xq1_n q1 q vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout near 3.5, mismatch of the first stage
 xq1_p q1 q vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xq2_n q2 q1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ fanout near 5
+xq2_n q2 q1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ fanout near 4.4
 xq2_p q2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xq3_n q3 q2 vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9 $ falling edge turns the pull-up on, sets skew
 xq3_p q3 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=0.15 nf=12 ad=9.57 as=11.16 pd=69.48 ps=81.06
@@ -131,13 +119,13 @@ xdqb_k lo_qb qb3 low low sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 
 * Pull-down gate boost
 * A pull-down gated at vdd over a 0.9 V source sits near threshold at ss_cold, so its gate is
 * lifted from the low rail by a capacitor kick and returned there by the cross-coupled clamps.
-* The kick is held low while a force is applied, so the first edge after a held mode never
-* pulls a gate below the rail.
+* The kick is held low while a force is applied, so the first edge after a held mode pulls a gate
+* at most 70 mV below the rail.
 xkq_n1 kick_q q2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ pull-down off fast as the line rises
 xkq_n2 kick_q hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkq_p2 kick_qx hold vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ header wide enough to track the q3 stage over corners
 xkq_p1 kick_q q2 kick_qx vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ kick timing, centres skew
-xcq kick_q gate_q sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ gate lifted about 1.65 V over the rail, never beyond vdd
+xcq kick_q gate_q sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ lifts the gate 1.63 to 1.74 V over the low rail, above vdd (2.67 V at ff_cold)
 xclq gate_q gate_qb low low sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkqb_n1 kick_qb qb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xkqb_n2 kick_qb hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -145,12 +133,6 @@ xkqb_p2 kick_qbx hold vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92
 xkqb_p1 kick_qb qb2 kick_qbx vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 xcqb kick_qb gate_qb sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xclqb gate_qb gate_q low low sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Kick charge dummies
-* Each kick node carries a shorted pMOS gated by the other chain, whose channel forms as the kick
-* inverter's own input edge couples charge onto the node, which lifted it 0.09 V over vdd at ff_cold
-xkq_d kick_q qb2 kick_q vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xkqb_d kick_qb q2 kick_qb vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 * Gate leakers
 * The clamps leave the lifted gate floating at DC, which stops ngspice's operating point.
@@ -181,9 +163,9 @@ xrl_p rail_p rail_p rail_m low sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as
 xrl_bot rail_p vss vss sky130_fd_pr__res_high_po w=1 l=46
 
 * Low rail followers
-xlow_n vdd rail_n low low sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 12 times the replica, so the clock lifts the rail only 25 mV
+xlow_n vdd rail_n low low sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 12 times the replica
 xlow_p vss rail_p low low sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xlow_c low vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60  $ rail ripple near 35 mV
+xlow_c low vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60  $ rail ripple of 29 to 43 mV peak to peak over the corners
 
 * Wire loads
 cw_ck ck vss 5f
