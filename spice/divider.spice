@@ -24,21 +24,30 @@ xck_n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 xck_p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * Master latch, open while ck is low
-xma_p1 ma_p q vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xma_p2 m ck ma_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xma_n2 m ckb ma_n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xma_n1 ma_n q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmb_p1 mb_p qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmb_p2 mb ck mb_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmb_n2 mb ckb mb_n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmb_n1 mb_n qb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The stacks are narrow, because only the keepers hold m and mb once the latch shuts, and the
+* channel charge of a 3 um clocked device lifted them 0.16 V over vdd at ff_cold
+xma_p1 ma_p q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma_p2 m ck ma_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma_n2 m ckb ma_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xma_n1 ma_n q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb_p1 mb_p qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb_p2 mb ck mb_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb_n2 mb ckb mb_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb_n1 mb_n qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmka_p m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to the input stack
 xmka_n m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkb_p mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkb_n mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Master charge dummies
+* Shorted devices on the opposite clock take back the charge that the clocked devices leave on m and mb
+xmda_p m ckb m vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmda_n m ck m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdb_p mb ckb mb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdb_n mb ck mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Slave latch, open while ck is high
-xsa_p1 sa_p mb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ q edges under 130 ps for duty mismatch
+xsa_p1 sa_p mb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ q rises within 170 ps and falls within 100 ps over the corners, for duty mismatch
 xsa_p2 q ckb sa_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xsa_n2 q ck sa_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsa_n1 sa_n mb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -48,25 +57,29 @@ xsb_n2 qb ck sb_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 xsb_n1 sb_n m vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Slave set and clear
-xfq_p q set_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overrides the keepers within 0.4 ns
+xfq_p q set_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overrides the keepers
 xfq_n q force_clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfqb_p qb clr_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfqb_n qb force_set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Slave keepers
-xska_p1 q set_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to the input stack
-xska_p2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xska_n2 q qb ska_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xska_n1 ska_x set_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The device at each output is gated by a fixed level or a force line, so no device sits between
+* q and qb, which overshoot in opposite directions on the same clock edge
+xska_p1 q set_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xska_p2 ska_p qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to the input stack
+xska_p3 q vss ska_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xska_n1 q set_b ska_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xska_n2 ska_x qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xskb_p1 qb clr_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xskb_p2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xskb_n2 qb q skb_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xskb_n1 skb_x clr_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xskb_p2 skb_p q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xskb_p3 qb vss skb_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xskb_n1 qb clr_b skb_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xskb_n2 skb_x q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Q chain
 xq1_n q1 q vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout near 3.5, mismatch of the first stage
 xq1_p q1 q vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xq2_n q2 q1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ fanout near 4
+xq2_n q2 q1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ fanout near 4.4
 xq2_p q2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xq3_n q3 q2 vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9 $ falling edge turns the pull-up on, sets skew
 xq3_p q3 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=0.15 nf=12 ad=9.57 as=11.16 pd=69.48 ps=81.06
@@ -80,7 +93,7 @@ xqb3_n qb3 qb2 vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=8 ad=6.38 as=7.975
 xqb3_p qb3 qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=0.15 nf=12 ad=9.57 as=11.16 pd=69.48 ps=81.06
 
 * Phase ties
-* Ties of about a quarter of each stage pull the two chains onto common crossings
+* Ties of a fifth to a quarter of each stage pull the two chains onto common crossings
 xt1a_n q1 qb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt1a_p q1 qb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt1b_n qb1 q1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,13 +119,13 @@ xdqb_k lo_qb qb3 low low sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 
 * Pull-down gate boost
 * A pull-down gated at vdd over a 0.9 V source sits near threshold at ss_cold, so its gate is
 * lifted from the low rail by a capacitor kick and returned there by the cross-coupled clamps.
-* The kick is held low while a force is applied, so the first edge after a held mode never
-* pulls a gate below the rail.
+* The kick is held low while a force is applied, so the first edge after a held mode pulls a gate
+* at most 70 mV below the rail.
 xkq_n1 kick_q q2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ pull-down off fast as the line rises
 xkq_n2 kick_q hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkq_p2 kick_qx hold vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ header wide enough to track the q3 stage over corners
 xkq_p1 kick_q q2 kick_qx vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ kick timing, centres skew
-xcq kick_q gate_q sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ gate lifted about 1.65 V over the rail, never beyond vdd
+xcq kick_q gate_q sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ lifts the gate 1.63 to 1.74 V over the low rail, above vdd (2.67 V at ff_cold)
 xclq gate_q gate_qb low low sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkqb_n1 kick_qb qb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xkqb_n2 kick_qb hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -123,8 +136,8 @@ xclqb gate_qb gate_q low low sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 
 * Gate leakers
 * The clamps leave the lifted gate floating at DC, which stops ngspice's operating point.
-* About 150 kohm to the rail gives a 100 ns time constant, so a lifted gate droops only
-* about 35 mV over its 2.5 ns.
+* A long device returns it to the rail with 165 to 375 kohm near the rail over the corners, and
+* 1.5 to 4.8 Mohm when saturated by the 1.7 V lift, far slower than the 2.5 ns half period.
 xlkq gate_q vdd low low sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlkqb gate_qb vdd low low sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -150,9 +163,9 @@ xrl_p rail_p rail_p rail_m low sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as
 xrl_bot rail_p vss vss sky130_fd_pr__res_high_po w=1 l=46
 
 * Low rail followers
-xlow_n vdd rail_n low low sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 12 times the replica, so the clock lifts the rail only 25 mV
+xlow_n vdd rail_n low low sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 12 times the replica
 xlow_p vss rail_p low low sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xlow_c low vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60  $ rail ripple near 35 mV
+xlow_c low vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60  $ rail ripple of 29 to 43 mV peak to peak over the corners
 
 * Wire loads
 cw_ck ck vss 5f
@@ -168,4 +181,5 @@ cw_lo_q lo_q vss 20f
 cw_lo_qb lo_qb vss 20f
 cw_ck200 ck200 vss 20f
 cw_dum2 dum2 vss 20f
+cw_dum3 dum3 vss 5f
 .ends
