@@ -6,15 +6,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .netlist import flatten, parse_subcircuits
+from .netlist import find_instance, flatten, read_subcircuits
 from .records import MeasureError, print_figures
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP_PORTS = ("vdd 0 in_p in_n clk_pin ibias_pin out0_p out0_n out1_p out1_n test_out ck200 "
-             "run force_set force_clear bias_en sel0 sel1 trim0 trim1 trim2").split()
 COMMON_MODES = (1.05, 1.20)
 PEAK_V = 0.1
-SIGNAL_CELLS = ("mixers", "biquad_n", "biquad_p_core", "output_buffer")
 CHANNEL_INSTANCES = ("xfilter_n{c}", "xfilter_p{c}", "xbuffer{c}")
 MINIMUM_CURRENT_A = 1e-6
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -30,20 +27,19 @@ def channel_devices(devices, channel):
     In the mixers cell, which is flat and may come from an extracted layout, a device
     belongs to the channel by its nets: the pair drains and sources and the tail
     degeneration nodes. The crossed dump devices, gated by lo{c}_n, are off in
-    through mode and are left out.
+    through mode and are left out. The filters and the buffer are the channel's own
+    instances, less their trim switches.
     """
     mixer_nets = re.compile(rf"\.(d{channel}|s{channel}|t{channel})_[pn]$")
     prefixes = tuple(f"xdut.{pattern.format(c=channel)}." for pattern in CHANNEL_INSTANCES)
+    dump_gate = "xdut.lo_qb" if channel == 0 else "xdut.lo_q"
     chosen = []
     for device in devices:
-        if device.cell not in SIGNAL_CELLS or is_trim_switch(device):
-            continue
-        if device.cell == "mixers":
+        if device.name.startswith("xdut.xmixers."):
             touches = any(mixer_nets.search(node) for node in (device.drain, device.source))
-            dump = device.gate == ("xdut.lo_qb" if channel == 0 else "xdut.lo_q")
-            if touches and not dump:
+            if touches and device.gate != dump_gate:
                 chosen.append(device)
-        elif device.path.startswith(prefixes):
+        elif device.name.startswith(prefixes) and not is_trim_switch(device):
             chosen.append(device)
     return chosen
 
@@ -130,17 +126,18 @@ def worst(cases):
 
 def build_deck(folder, header, netlist, supply):
     """Write the deck and return the chosen devices by channel."""
-    top = (ROOT / "spice" / "currentmixsplit.spice").read_text()
-    fixture = (ROOT / "benches" / "include" / "fixture.spice").read_text()
-    subcircuits = parse_subcircuits(Path(netlist).read_text() + "\n" + top)
-    devices = flatten(subcircuits, "currentmixsplit", "xdut", TOP_PORTS)
+    top = ROOT / "spice" / "currentmixsplit.spice"
+    fixture = ROOT / "benches" / "include" / "fixture.spice"
+    nets, cell = find_instance([fixture], "xdut")
+    devices = flatten(read_subcircuits([netlist, top]), cell, "xdut", nets)
     chosen = {channel: channel_devices(devices, channel) for channel in (0, 1)}
     for channel, found in chosen.items():
-        cells = {device.cell for device in found}
-        if cells != set(SIGNAL_CELLS):
-            raise MeasureError(f"channel {channel}: signal path cells found {sorted(cells)}")
+        blocks = {prefix for prefix in ("xmixers", f"xfilter_n{channel}", f"xfilter_p{channel}", f"xbuffer{channel}")
+                  if any(device.name.startswith(f"xdut.{prefix}.") for device in found)}
+        if len(blocks) != 4:
+            raise MeasureError(f"channel {channel}: signal path blocks found {sorted(blocks)}")
     lines = ["* headroom: signal path at the full-scale peaks, through mode",
-             f".include {header}", f".include {netlist}", top, fixture]
+             f".include {header}", f".include {netlist}", top.read_text(), fixture.read_text()]
     lines += control_lines(chosen, supply, folder)
     (folder / "headroom.sp").write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -164,7 +161,7 @@ def run(folder, header, netlist, supply):
             for sign in (1, -1):
                 name = case_name(channel, common_mode, sign)
                 values = read_case(folder / f"{name}.txt", len(found))
-                cases[name] = [(device.path, headroom, current)
+                cases[name] = [(device.name, headroom, current)
                                for device, (headroom, current) in zip(found, values)]
                 figures[f"{name}_v"] = worst({name: cases[name]})[0]
     margin, case, device = worst(cases)

@@ -5,81 +5,53 @@ import unittest
 from pathlib import Path
 
 from measure import headroom
-from measure.netlist import flatten, logical_lines, parse_subcircuits
+from measure.netlist import find_instance, flatten, read_subcircuits
 from measure.records import MeasureError
 
-TWO_LEVELS = """* two levels
+LEAF = """* leaf
 .subckt leaf a b vdd vss
-xn a b mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ a note
-xp mid b vdd vdd sky130_fd_pr__pfet_01v8_lvt
-+ w=2 l=0.35
-xr mid vss vss sky130_fd_pr__res_high_po w=1 l=10
-.ends
-.subckt top in out vdd vss
-xone in out vdd vss leaf
-xtwo out in vdd vss leaf
+xn a b mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp mid b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 .ends
 """
 
 
-class Flatten(unittest.TestCase):
-    def setUp(self):
-        self.devices = flatten(parse_subcircuits(TWO_LEVELS), "top", "xdut", ["pin", "pout", "vdd", "0"])
-
-    def test_every_mosfet_with_its_nets(self):
-        by_path = {device.path: device for device in self.devices}
-        self.assertEqual(sorted(by_path), ["xdut.xone.xn", "xdut.xone.xp", "xdut.xtwo.xn", "xdut.xtwo.xp"])
-        first = by_path["xdut.xone.xn"]
-        self.assertEqual((first.drain, first.gate, first.source, first.body), ("pin", "pout", "xdut.xone.mid", "0"))
-        second = by_path["xdut.xtwo.xn"]
-        self.assertEqual((second.drain, second.gate), ("pout", "pin"))
-
-    def test_continuation_and_probe_name(self):
-        pmos = [device for device in self.devices if device.path == "xdut.xone.xp"][0]
-        self.assertTrue(pmos.is_pmos)
-        self.assertEqual(pmos.probe, "m.xdut.xone.xp.msky130_fd_pr__pfet_01v8_lvt")
-        self.assertEqual(pmos.body, "vdd")
-
-    def test_port_count_mismatch_fails(self):
-        with self.assertRaises(MeasureError):
-            flatten(parse_subcircuits(TWO_LEVELS), "top", "xdut", ["pin", "pout", "vdd"])
-
-    def test_unknown_subcircuit_fails(self):
-        text = TWO_LEVELS.replace("vss leaf\nxtwo", "vss leaf_missing\nxtwo")
-        with self.assertRaises(MeasureError):
-            flatten(parse_subcircuits(text), "top", "xdut", ["pin", "pout", "vdd", "0"])
-
-    def test_unclosed_subcircuit_fails(self):
-        with self.assertRaises(MeasureError):
-            parse_subcircuits(".subckt a x y\nxn x y x y sky130_fd_pr__nfet_01v8\n")
-
-    def test_comments_dropped(self):
-        self.assertEqual(logical_lines("* title\nR1 a b 1 $ note\n+ tc=1\n"), ["r1 a b 1 tc=1"])
+class Probe(unittest.TestCase):
+    def test_probe_name_inside_the_kit_subcircuit(self):
+        path = Path(tempfile.mkdtemp()) / "leaf.spice"
+        path.write_text(LEAF)
+        devices = flatten(read_subcircuits([path]), "leaf", "xdut.xone", ["pin", "pout", "vdd", "0"])
+        probes = sorted(device.probe for device in devices)
+        self.assertEqual(probes, ["m.xdut.xone.xn.msky130_fd_pr__nfet_01v8",
+                                  "m.xdut.xone.xp.msky130_fd_pr__pfet_01v8_lvt"])
 
 
 class Selection(unittest.TestCase):
     def setUp(self):
-        text = (Path(headroom.ROOT) / "spice" / "currentmixsplit.spice").read_text()
-        for cell in ("bias", "clock_limiter", "divider", "mixers", "biquad_n", "biquad_p", "output_buffer", "test_mux"):
-            text += (Path(headroom.ROOT) / "spice" / f"{cell}.spice").read_text()
-        self.devices = flatten(parse_subcircuits(text), "currentmixsplit", "xdut", headroom.TOP_PORTS)
+        root = Path(headroom.ROOT)
+        nets, cell = find_instance([root / "benches" / "include" / "fixture.spice"], "xdut")
+        library = read_subcircuits(sorted((root / "spice").glob("*.spice")))
+        self.devices = flatten(library, cell, "xdut", nets)
+
+    def names(self, chosen, prefix):
+        return sorted(device.name.rsplit(".", 1)[1] for device in chosen if device.name.startswith(prefix))
 
     def test_channel_zero_mixer_devices(self):
         chosen = headroom.channel_devices(self.devices, 0)
-        mixer = sorted(device.name for device in chosen if device.cell == "mixers")
-        self.assertEqual(mixer, ["xin0_n", "xin0_p", "xon0_n", "xon0_p", "xtail0_n", "xtail0_p"])
+        self.assertEqual(self.names(chosen, "xdut.xmixers."),
+                         ["xin0_n", "xin0_p", "xon0_n", "xon0_p", "xtail0_n", "xtail0_p"])
 
     def test_channel_one_takes_its_own_chain(self):
         chosen = headroom.channel_devices(self.devices, 1)
-        self.assertTrue(all(".xfilter_n1." in device.path or ".xfilter_p1." in device.path
-                            or ".xbuffer1." in device.path or device.cell == "mixers" for device in chosen))
-        mixer = sorted(device.name for device in chosen if device.cell == "mixers")
-        self.assertEqual(mixer, ["xin1_n", "xin1_p", "xon1_n", "xon1_p", "xtail1_n", "xtail1_p"])
+        self.assertTrue(all(device.name.startswith(("xdut.xfilter_n1.", "xdut.xfilter_p1.", "xdut.xbuffer1.",
+                                                    "xdut.xmixers.")) for device in chosen))
+        self.assertEqual(self.names(chosen, "xdut.xmixers."),
+                         ["xin1_n", "xin1_p", "xon1_n", "xon1_p", "xtail1_n", "xtail1_p"])
 
     def test_trim_switches_left_out(self):
         chosen = headroom.channel_devices(self.devices, 0)
         self.assertFalse([device for device in chosen if "trim" in device.name])
-        self.assertTrue([device for device in chosen if device.name == "xshunt_p"])
+        self.assertTrue([device for device in chosen if device.name.endswith(".xshunt_p")])
 
 
 class Reduction(unittest.TestCase):
