@@ -109,10 +109,10 @@ xt3b_p qb3 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 p
 
 * Line drivers
 * Pull-downs sit in a p-well tied to the low rail, over deep n-well
-xdq_p lo_q q3 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ rise under 40 ps at ss_hot into both mixers
+xdq_p lo_q q3 vdd vdd sky130_fd_pr__pfet_01v8 w=124 l=0.15 nf=24 ad=17.98 as=19.778 pd=131.19 ps=144.34 $ rise under 40 ps at ss_hot into both mixers
 xdq_n lo_q gate_q low low sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ fall balanced against the rise
 xdq_k lo_q q3 low low sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the line low in held modes
-xdqb_p lo_qb qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+xdqb_p lo_qb qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=124 l=0.15 nf=24 ad=17.98 as=19.778 pd=131.19 ps=144.34
 xdqb_n lo_qb gate_qb low low sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xdqb_k lo_qb qb3 low low sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
