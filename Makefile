@@ -7,7 +7,7 @@ PYTHON ?= python3
 RUN ?= of the last make signoff
 JOBS ?= 2
 
-.PHONY: all check test layout layout-plot signoff bench sample-delay cpu results plots pending clean \
+.PHONY: all check test layout layout-plot signoff bench sample-delay cpu schematic results plots pending clean \
 	crossings crossings-run crossings-doc mismatch mismatch-run mismatch-doc
 
 all: signoff
@@ -52,9 +52,15 @@ pending:
 clean:
 	rm -rf build
 
-# Regenerate the datasheet tables and plots from the last sign-off run
+# Run every bench on the schematics, without mismatch, for the extraction shifts
+SCHEMATIC_RUN ?= of the last make schematic
+schematic:
+	signoff sim $(CONFIG) $$($(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))") \
+	  --schematic --samples 0 -j $(JOBS) --out build/schematic
+
+# Regenerate the datasheet tables and plots from the last sign-off and schematic runs
 results:
-	$(PYTHON) scripts/results.py $(CONFIG) "$(RUN)"
+	$(PYTHON) scripts/results.py $(CONFIG) "$(RUN)" build/schematic/spec/values.csv "$(SCHEMATIC_RUN)"
 
 plots:
 	$(PYTHON) scripts/plots.py
@@ -72,7 +78,7 @@ crossings:
 	$(MAKE) crossings-run
 	$(MAKE) crossings-doc
 
-# Run every block bench at one corner at a time, two ngspice processes at once
+# Run every block bench at one corner at a time, JOBS ngspice processes at once
 crossings-run:
 	rm -rf $(CROSSINGS_OUT)
 	mkdir -p $(CROSSINGS_OUT)
@@ -98,7 +104,7 @@ mismatch:
 	$(MAKE) mismatch-run
 	$(MAKE) mismatch-doc
 
-# Run each set with fixed seeds 1 to MISMATCH_SAMPLES, two ngspice processes at once
+# Run each set with fixed seeds 1 to MISMATCH_SAMPLES, JOBS ngspice processes at once
 mismatch-run:
 	rm -rf $(MISMATCH_OUT)
 	mkdir -p $(MISMATCH_OUT)

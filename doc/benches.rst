@@ -45,10 +45,24 @@ Whole front end
    * - noise
      - Trim search, then .noise of each channel's differential output in through mode from
        100 kHz to 120 MHz, and its gain at 1 MHz
-     - dr_db, full-scale output (400 mVpp times the gain) over the noise integrated to 100 MHz
+     - dr_db, full-scale output (400 mVpp times the gain) over the noise integrated to 100 MHz,
+       and share_BLOCK_pct, each block's share of channel 0's noise power from 100 kHz to
+       120 MHz (``measure/noise_parts.py``)
    * - supply
      - Normal mode with 59.375 MHz at 400 mVpp for 40 ns
      - idd_ma, the vdd current averaged over the last four 5 ns periods
+   * - stress
+     - Reset released at 2 ns into normal mode, channel-0 through held from 14 to 18 ns, then
+       normal mode again to 30 ns, saving every net of every MOSFET of the front end
+     - max_v, the largest abs(VGS), abs(VGD) or abs(VDS) of any MOSFET, each measured against
+       its own terminals, with the device, pair and time in the log
+   * - headroom
+     - Command bench (``measure/headroom.py``): it flattens the simulated netlist, extracted
+       mixers included, writes a deck with one operating point for each channel in its through
+       mode, at 1.05 and 1.20 V input common mode and at both full-scale peaks (plus and minus
+       100 mV on each input), and reads Vds - Vdsat of every conducting signal-path MOSFET
+     - min_margin_v, the smallest headroom, with the device and case in the log; the trim
+       switches and the off dump devices are left out
 
 The trim search moves the bench to 27 C and 1.8 V (an op point first records the corner's
 temperature from a B-source probe), sweeps the code in both through modes, has
@@ -79,6 +93,10 @@ input. The clock is a 0.3 Vpp sine, the smallest allowed.
        over one clock period within 10 mV of its final value, and the divider toggling every
        5 ns
 
+Every bench that includes the mixers simulates their capacitance-only extraction, which the
+sign-off makes from ``build/layout/mixers.gds``. The other cells are schematics with estimated
+wire loads.
+
 Block benches
 -------------
 
@@ -92,3 +110,13 @@ Step size
 The clocked benches run with a 20 ps maximum step. Against a 5 ps step, one nominal frontend run
 at tt gave the same gain within 0.002 dB and a numerical image floor of -96 dBc instead of
 -121 dBc, at a third of the CPU time (1.6 against 4.8 minutes).
+
+Long runs
+---------
+
+``make crossings`` runs each block's shortest bench once at the crossed corners of
+``scripts/crossings.toml`` and at the four locked corners, and writes ``doc/corners.rst``.
+``make mismatch`` runs the frontend bench with 30 fixed-seed samples at ss_hot and ff_cold and
+the clock bench with 30 at ss_cold, and writes ``doc/mismatch.rst``. ``make schematic`` runs every
+bench on the schematics with one mismatch sample, for the shift table in ``doc/results.rst``.
+Each takes ``JOBS`` simulations at once (two by default). None of them runs in CI.

@@ -191,10 +191,16 @@ measurement code against synthetic records. The figures below come from schemati
      - Fix
      - Covered by
    * - R1
-     - @R1_CASE@
+     - At ff_cold the divider's master nodes reach 2.053 V on every rising ck edge, and 26
+       devices see more than 1.98 V (VGS 2.053 V on xmka_n and xsa_n1), beyond the 1.95 V
+       range of the kit's 1.8 V models.
      - serious
-     - @R1_FIX@
-     - @R1_COVER@
+     - Narrow master stacks with charge dummies and slave keepers with no device between q and
+       qb bring the master nodes to 1.95 V. The row is not met yet (@TV_FF@ V at ff_cold): the
+       limiter's synchroniser inner nodes and the slave outputs still overshoot, and it stands
+       in ``signoff/pending`` after three recorded attempts.
+     - Row terminal_voltage (stress bench, every MOSFET of the front end, normal mode and a
+       held-mode exit, every corner); tests in ``tests/test_stress.py``.
    * - R2
      - At ss_hot the mixer on-switches leave saturation at the full-scale peaks (Vds - Vdsat
        -0.016 V at 1.20 V common mode), and the channel output reaches 0.81 V at ff_cold, because

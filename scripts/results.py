@@ -52,15 +52,12 @@ def read_values(path):
     return values, views
 
 
-def worst(row, values, corner):
-    """Nominal value at the corner, or the worst mismatch sample against the row's limit."""
-    nominal = [value for where, value in values if where == corner]
-    if nominal:
-        return nominal[0]
-    samples = [value for where, value in values if where.startswith(corner + " sample")]
-    if not samples:
-        return None
-    return max(samples) if "max" in row else min(samples)
+def first_sample(values, corner):
+    """Nominal value at the corner, or its first mismatch sample (seed 1)."""
+    for where, value in values:
+        if where in (corner, f"{corner} sample 1"):
+            return value
+    return None
 
 
 def shift_lines(rows, extracted, schematic, schematic_run):
@@ -71,8 +68,9 @@ def shift_lines(rows, extracted, schematic, schematic_run):
         "----------------------",
         "",
         f"The schematic figures come from {schematic_run}, the same benches with every cell",
-        "simulated from its schematic. A range row shows its worst mismatch sample. The shift is",
-        "the extracted figure minus the schematic one.",
+        "simulated from its schematic, without mismatch. Rows judged on mismatch samples (image, duty,",
+        "skew) have no schematic figure there and are left out. The shift is the extracted figure",
+        "minus the schematic one.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -85,8 +83,8 @@ def shift_lines(rows, extracted, schematic, schematic_run):
     ]
     for row in rows:
         for corner in CORNERS:
-            before = worst(row, schematic.get(row["name"], []), corner)
-            after = worst(row, extracted.get(row["name"], []), corner)
+            before = first_sample(schematic.get(row["name"], []), corner)
+            after = first_sample(extracted.get(row["name"], []), corner)
             if before is None or after is None:
                 continue
             lines += [f"   * - {row['name']}", f"     - {corner}", f"     - {before:.4g}",
