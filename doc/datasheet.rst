@@ -143,7 +143,8 @@ A converter sample of channel c is taken a fixed delay after channel c's commuta
 crossing at which its lo_p rises through its lo_n. Channel 1 commutes half a clock period
 (2.5 ns) after channel 0. The delay is 0.5 ns, chosen by ``make sample-delay`` at tt for the
 highest normal-mode gain at 59.375 MHz. The normal-mode gain moves from -3.6 to -10.6 dB over the
-period with the delay (``make sample-delay``, nominal tt run, schematic), because the filter
+period with the delay (``make sample-delay``, nominal tt run of the first cut of 2026-12-19,
+schematic, not rerun since), because the filter
 passes part of the 200 MHz product. Use the same delay at every corner.
 
 Trim
@@ -186,8 +187,8 @@ Blocks
      - Q 0.54 Sallen-Key section on nfet_01v8_lvt followers, trimmed MIM capacitors
    * - biquad_p
      - Q 1.31 Sallen-Key section around a super source follower (pfet_01v8_lvt in its own well,
-       loop gain about 45 dB, phase margin 54 degrees or more at every corner and code in the
-       sign-off run of 2026-12-19, schematic)
+       loop gain about 45 dB, phase margin 50.6 degrees or more at every corner and code in the
+       sign-off run of 2026-12-20 in a clean clone of commit 91fa29d (``.ci/run``, ``make check``), schematic)
    * - output_buffer
      - nfet_01v8_lvt follower per side (W=96), 1 mA sink
    * - test_mux
@@ -199,9 +200,9 @@ Levels and headroom
 
 The mixer tails carry a threshold over a poly resistor, so the drop across the mixer loads holds
 at 0.44 V at every corner and the mixer outputs sit 0.44 V below vdd. Every signal-path MOSFET
-keeps at least @HR@ V of Vds - Vdsat at the full-scale peaks in through mode, at 1.05 and 1.20 V
-of input common mode (row headroom, @HR_WHERE@, sign-off run @RUN@, extracted mixers). The
-channel output common mode spans @OLL@ V (ss_hot) to @OLH@ V (ff_cold) in the same run, against
+keeps at least 0.072 V of Vds - Vdsat at the full-scale peaks in through mode, at 1.05 and 1.20 V
+of input common mode (row headroom, worst at ss_cold, sign-off run of 2026-12-20 in a clean clone of commit 91fa29d (``.ci/run``, ``make check``), extracted mixers). The
+channel output common mode spans 0.48 V (ss_hot) to 0.80 V (ff_cold) in the same run, against
 the planned 0.36 to 0.67 V (rows output_level_low and output_level_high).
 
 Noise
@@ -210,15 +211,36 @@ Noise
 Noise is computed with .noise in through mode, because ngspice has no periodic noise analysis,
 so the figures are an estimate for clocked use. The table gives each block's share of channel 0's
 output noise power from 100 kHz to 120 MHz at ss_hot, the corner with the least dynamic range,
-from the noise bench of the sign-off run @RUN@ (extracted mixers). The total is @NOISE_UV@ uVrms
-in 100 MHz and the dynamic range is @DR@ dB.
+from the noise bench of the sign-off run of 2026-12-20 in a clean clone of commit 91fa29d (``.ci/run``, ``make check``) (extracted mixers). The total is 177 uVrms
+in 100 MHz and the dynamic range is 58.2 dB.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Share
-@NOISE_TABLE@
+   * - biquad_p followers, sinks, sources and shunt devices
+     - 36.1%
+   * - biquad_p resistors (Sallen-Key and sink degeneration)
+     - 27.0%
+   * - Mixer degeneration, tail and load resistors
+     - 12.0%
+   * - biquad_n resistors
+     - 9.7%
+   * - Mixer tail sinks
+     - 6.4%
+   * - biquad_n followers and sinks
+     - 4.0%
+   * - Output buffer
+     - 2.6%
+   * - Mixer pair and switches
+     - 1.6%
+   * - 50 ohm source
+     - 0.5%
+   * - Bias
+     - 0.0%
+   * - Other
+     - 0.0%
 
 Layout
 ------
@@ -230,7 +252,7 @@ the left, so the lo lines of the two channels run as mirror images. The degenera
 load resistors are generic res_high_po 12 um wide, placed between dummy resistors. The cell is
 clean in KLayout's DRC deck and Magic's full rules and matches its schematic in netgen
 (``signoff run signoff/mixers.toml``). Its capacitance-only extraction replaces the schematic in
-every bench. Its extraction in the sign-off run @RUN@ holds 702 fF of wiring capacitance,
+every bench. Its extraction in the sign-off run of 2026-12-20 in a clean clone of commit 91fa29d (``.ci/run``, ``make check``) holds 702 fF of wiring capacitance,
 coupling included: 17 to 25 fF on each lo line, 31 to 35 fF on each mixer output and 67 to
 83 fF on each pair drain and source.
 
@@ -246,14 +268,20 @@ failures met on the way are in ``doc/failures.rst``, and the review of the plan 
 Known limitations
 -----------------
 
-The figures below come from the sign-off run of 2026-12-19 at commit a941950 (``make signoff``),
-on schematic netlists.
+The figures below come from the sign-off run of 2026-12-20 in a clean clone of commit 91fa29d (``.ci/run``, ``make check``), with the mixers extracted, unless they say
+otherwise.
 
-- The channel output common mode spans 0.37 V (ss_hot) to 0.81 V (ff_cold) against the planned
-  0.36 to 0.67 V. The mixer loads carry a fixed current, so their drop follows the poly corner.
-- Dynamic range at ss_hot is 56.5 dB against a 56 dB limit. The mixer tail sinks (flicker and
-  thermal) and the super source follower in biquad_p make most of the noise.
+- The largest terminal voltage of any MOSFET reaches 2.17 V at ff_cold (row terminal_voltage,
+  stress bench) against the 1.95 V to which the kit's 1.8 V models are valid. The clock feeds
+  through onto isolated inner nodes of the limiter's synchroniser and gate latch and onto the
+  divider's slave outputs, and the kit inverters that stand in for the controller overshoot the
+  force and run lines. No device in the mixers, filters, buffer, bias or test mux goes over 1.95 V.
+- The channel output common mode spans 0.48 V (ss_hot) to 0.80 V (ff_cold) against the planned
+  0.36 to 0.67 V. The supply moves it 0.18 V and the three follower shifts a further 0.15 V, and
+  the mixer switches' headroom allows no larger mixer drop at ff_cold.
+- At the kit's skewed process corners, outside the locked corners, the output common mode falls
+  to 0.29 V (fs_hot) and rises to 0.95 V (sf_cold), and the filter's HD3 reaches -38.2 dBc at
+  fs_hot (block benches, ``scripts/crossings.toml``, see the crossed corners).
 - The lo pull-downs, their clamps and the low-rail devices sit in a p-well tied to the low rail,
-  which needs a deep n-well in layout.
-- Noise in normal (clocked) mode is an estimate from .noise in through mode. ngspice has no
-  periodic noise analysis.
+  which needs a deep n-well when the divider is drawn.
+- Noise in normal (clocked) mode is an estimate from .noise in through mode.

@@ -196,7 +196,7 @@ measurement code against synthetic records. The figures below come from schemati
        range of the kit's 1.8 V models.
      - serious
      - Narrow master stacks with charge dummies and slave keepers with no device between q and
-       qb bring the master nodes to 1.95 V. The row is not met yet (@TV_FF@ V at ff_cold): the
+       qb bring the master nodes to 1.95 V. The row is not met yet (2.17 V at ff_cold): the
        limiter's synchroniser inner nodes and the slave outputs still overshoot, and it stands
        in ``signoff/pending`` after three recorded attempts.
      - Row terminal_voltage (stress bench, every MOSFET of the front end, normal mode and a

@@ -11,11 +11,12 @@ The whole front end is hand-written SPICE on the kit's 1.8 V devices, for 1.71 t
 0 to 100 C. Every analog block exists as transistors, and the two mixers are drawn in Magic from
 the kit's device generators, clean in DRC and LVS, and simulated from their extraction in every
 bench that includes them. Every locked row that runs is met at the four corners, with mismatch
-where the row asks for it. Three project rows are not met: the largest terminal voltage of any
-MOSFET (@TV_FF@ V at ff_cold against 1.95 V, from the limiter's and divider's clock feedthrough),
-the highest output common mode (@OLH@ V at ff_cold against 0.67 V) and, outside CI, the filter at
-the kit's skewed process corners. The mode controller, the real-number model, the calibration
-script and two of the planted faults are not built. Everything open stands in `signoff/pending`.
+where the row asks for it. Two project rows are not met: the largest terminal voltage of any
+MOSFET (2.17 V at ff_cold against 1.95 V, from the limiter's and divider's clock feedthrough) and
+the highest output common mode (0.80 V at ff_cold against 0.67 V). Outside CI, the output level
+and the filter's HD3 fail at the kit's skewed process corners, and the 30-sample mismatch set has
+not been run to its end. The mode controller, the real-number model, the calibration script and
+two of the planted faults are not built. Everything open stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -33,24 +34,60 @@ script and two of the planted faults are not built. Everything open stands in `s
 ## Results
 
 The table gives each row's worst value over the four corners (tt, ss_cold, ss_hot, ff_cold) and,
-where a row asks for them, its fixed-seed mismatch samples, from the sign-off run @RUN@. Every
+where a row asks for them, its fixed-seed mismatch samples, from the sign-off run of 2026-12-20 in a clean clone of commit 91fa29d (``.ci/run``, ``make check``). Every
 figure that involves the mixers comes from their capacitance-only extraction; every other cell is
 a schematic with estimated wire loads. The rows mixer_hd3 to headroom are the project's own.
 `doc/results.rst` has every corner and the shift of each row from schematic to extracted.
 
 | Row | Limit | Worst result | Where | View |
 |---|---|---|---|---|
-@TABLE@
+| function_tt | ≥ -6 and ≤ -2 dB | -4.054 | tt | extracted mixers |
+| function | ≥ -6 and ≤ -2 dB | -4.107 to -3.917 | ss_cold / ss_hot | extracted mixers |
+| image | ≤ -34 dBc | -41.26 | ss_hot sample 3 | extracted mixers |
+| hd3_ch0 | ≤ -45 dBc | -54.87 | ss_hot | extracted mixers |
+| hd3_ch1 | ≤ -45 dBc | -54.87 | ss_hot | extracted mixers |
+| hd3_ch0_stretch | ≤ -50 (stretch) dBc | -54.87 | ss_hot | extracted mixers |
+| hd3_ch1_stretch | ≤ -50 (stretch) dBc | -54.87 | ss_hot | extracted mixers |
+| bandwidth_ch0 | ≥ 85 and ≤ 140 MHz | 111.1 to 116.2 | tt / ss_cold | extracted mixers |
+| bandwidth_ch1 | ≥ 85 and ≤ 140 MHz | 111 to 116.2 | tt / ss_cold | extracted mixers |
+| duty | ≥ 49.5 and ≤ 50.5 % | 49.91 to 50.01 | ss_cold sample 6 / ss_hot sample 7 | extracted mixers |
+| skew | ≤ 10 ps | 8.226 | ss_hot sample 6 | extracted mixers |
+| dynamic_range | ≥ 56 dB | 58.19 | ss_hot | extracted mixers |
+| supply_current | ≤ 20 mA | 15.53 | tt | extracted mixers |
+| stability | ≤ 1.5 dB | 0 | tt | extracted mixers |
+| startup | ≤ 500 ns | 23.24 | ss_hot | extracted mixers |
+| model_image | ≥ -3 and ≤ 3 dB | not built yet | - | - |
+| image_calibrated | ≤ -55 (stretch) dBc | not built yet | - | - |
+| logic_bench | ≤ 0 | not built yet | - | - |
+| logic_reset | ≤ 0 | not built yet | - | - |
+| flow_violations | ≤ 0 | not built yet | - | - |
+| flow_setup_slack | ≥ 0 ns | not built yet | - | - |
+| flow_hold_slack | ≥ 0 ns | not built yet | - | - |
+| terminal_voltage | ≤ 1.95 V | 2.168 (missed) | ff_cold | extracted mixers |
+| loop_margin | ≥ 45 deg | 50.63 | ss_cold | schematic |
+| lo_rise | ≤ 40 ps | 36.93 | ss_hot | extracted mixers |
+| lo_fall | ≤ 40 ps | 31.56 | ss_hot | extracted mixers |
+| lo_crossing | ≥ 1.25 V | 1.318 | ss_cold | extracted mixers |
+| mixer_hd3 | ≤ -55 dBc | -58.18 | ss_hot | extracted mixers |
+| filter_hd3 | ≤ -60 dBc | -63.31 | ss_hot | schematic |
+| low_q_section | ≥ 0.5 and ≤ 0.6 | 0.5319 to 0.5385 | ss_cold / ff_cold | schematic |
+| test_pin_loss_ch0 | ≤ 1 dB | 2.965e-05 | ss_hot | extracted mixers |
+| test_pin_loss_ch1 | ≤ 1 dB | 2.967e-05 | ss_hot | extracted mixers |
+| test_pin_bandwidth_ch0 | ≥ 0.9 and ≤ 1.1 | 0.9871 to 0.9908 | ss_cold / ff_cold | extracted mixers |
+| test_pin_bandwidth_ch1 | ≥ 0.9 and ≤ 1.1 | 0.9868 to 0.9905 | ss_cold / ff_cold | extracted mixers |
+| output_level_low | ≥ 0.36 V | 0.4789 | ss_hot | extracted mixers |
+| output_level_high | ≤ 0.67 V | 0.8014 (missed) | ff_cold | extracted mixers |
+| headroom | ≥ 0.05 V | 0.07217 | ss_cold | extracted mixers |
 
 The noise contributors, the levels and the known limitations are in the datasheet.
 
-![Channel 0 through response at the four corners, before and after the trim search](doc/plots/through.png)
+![Channel 0 through response at the four corners, before and after the trim search (sign-off run of commit 91fa29d, extracted mixers)](doc/plots/through.png)
 
-![Interleaved 400 MS/s spectrum at tt with mismatch](doc/plots/spectrum.png)
+![Interleaved 400 MS/s spectrum at tt with mismatch (sign-off run of commit 91fa29d, extracted mixers)](doc/plots/spectrum.png)
 
-![lo lines at the mixer switch gates](doc/plots/lo_lines.png)
+![lo lines at the mixer switch gates (sign-off run of commit 91fa29d, extracted mixers)](doc/plots/lo_lines.png)
 
-![Mixers layout, 120 by 149 um](doc/plots/mixers_layout.png)
+![Mixers layout, 120 by 149 um (make layout-plot)](doc/plots/mixers_layout.png)
 
 ## Running it
 
