@@ -113,6 +113,9 @@ mismatch-run:
 	for set in $(MISMATCH_SETS); do \
 	  bench=$${set%%:*}; corner=$${set##*:}; \
 	  echo "mismatch: $$bench at $$corner, $(MISMATCH_SAMPLES) samples"; \
+	  echo "$(RUN_STAMP)" > $(MISMATCH_OUT)/$${bench}_$$corner.run.txt; \
+	  echo "signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS)" \
+	    > $(MISMATCH_OUT)/$${bench}_$$corner.cmd; \
 	  /usr/bin/time -f "%U %S %e" -o $(MISMATCH_OUT)/$${bench}_$$corner.time \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
 	    --out $(MISMATCH_OUT)/$${bench}_$$corner > $(MISMATCH_OUT)/$${bench}_$$corner.log 2>&1; \

@@ -258,6 +258,49 @@ coupling included: 17 to 25 fF on each lo line, 31 to 35 fF on each mixer output
 
 .. image:: plots/mixers_layout.png
 
+Mismatch
+--------
+
+The long fixed-seed mismatch set (``make mismatch``, run of 2026-12-20 at commit f563a79,
+extracted mixers, doc/mismatch.rst) gives, over 30 seeds each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Mean
+     - Sigma
+     - Worst
+     - Limit
+   * - Image at 140.625 MHz, uncalibrated
+     - ss_hot
+     - -54.0 dBc
+     - 10.2 dB
+     - -39.7 dBc (seed 8)
+     - -34 dBc
+   * - Image at 140.625 MHz, uncalibrated
+     - ff_cold
+     - -53.1 dBc
+     - 7.1 dB
+     - -41.9 dBc (seed 8)
+     - -34 dBc
+   * - Divider duty at the switch gates
+     - ss_cold
+     - 49.99%
+     - 0.039
+     - 49.91% (seed 27)
+     - 49.5 to 50.5%
+   * - Complementary skew at the switch gates
+     - ss_cold
+     - 1.35 ps
+     - 0.74 ps
+     - 2.91 ps (seed 17)
+     - 10 ps
+
+The mean and sigma of the image are taken over the figures in dB. The image's power averaged
+over the 30 seeds is -47.2 dBc at ss_hot and -48.6 dBc at ff_cold.
+
 Results
 -------
 
@@ -279,9 +322,11 @@ otherwise.
 - The channel output common mode spans 0.48 V (ss_hot) to 0.80 V (ff_cold) against the planned
   0.36 to 0.67 V. The supply moves it 0.18 V and the three follower shifts a further 0.15 V, and
   the mixer switches' headroom allows no larger mixer drop at ff_cold.
-- At the kit's skewed process corners, outside the locked corners, the output common mode falls
-  to 0.29 V (fs_hot) and rises to 0.95 V (sf_cold), and the filter's HD3 reaches -38.2 dBc at
-  fs_hot (block benches, ``scripts/crossings.toml``, see the crossed corners).
+- Outside the locked corners, the output common mode falls to 0.29 V at fs_hot and rises to
+  0.95 V at sf_cold, 0.79 V at ff_cold_rc_high, 0.73 V at sf_hot and 0.68 V at ss_cold_hv, and
+  the filter's HD3 reaches -38.2 dBc at fs_hot and -55.6 dBc at sf_cold (block benches of
+  ``make crossings``, run of 2026-12-20 at commit f563a79, extracted mixers; doc/corners.rst).
+  Every other block figure holds at the nine crossings of that run.
 - The lo pull-downs, their clamps and the low-rail devices sit in a p-well tied to the low rail,
   which needs a deep n-well when the divider is drawn.
 - Noise in normal (clocked) mode is an estimate from .noise in through mode.

@@ -208,7 +208,8 @@ measurement code against synthetic records. The figures below come from schemati
        temperature.
      - serious
      - The tails carry a threshold over a poly resistor, so the load drop holds at 0.44 V within
-       10 mV over the corners. The smallest headroom of the signal path is 0.081 V (ss_hot).
+       10 mV over the corners. The smallest headroom of the signal path is 0.072 V (ss_cold,
+       extracted mixers, sign-off run of ``.ci/run`` in a clean clone of 91fa29d).
        The output level at ff_cold (0.80 V) stays unmet after three recorded attempts (see the
        design failures) and stands in ``signoff/pending``.
      - Row headroom (``headroom`` command bench, both channels, 1.05 and 1.20 V, both peaks, at
@@ -236,3 +237,12 @@ measurement code against synthetic records. The figures below come from schemati
      - Tests ``ClockedBenches.test_split_cut_before_channel_one_ends_fails``,
        ``test_split_channel_one_off_half_period_fails``, ``test_frontend_without_tone_fails`` and
        ``test_split_without_low_tone_fails``.
+   * - R6
+     - At ss_cold the tail reference's pMOS source xlv_src keeps only about 0.19 V of Vsd and
+       delivers 42 uA against 45 uA at tt (bias cell op at the four corners, commit 91fa29d).
+     - minor
+     - Not changed. The reference voltage rests on an nMOS gate-source drop, whose change with
+       the current is logarithmic: lv_r is 0.755 V at ss_cold against 0.737 V at tt, and the mixer
+       load drop still holds at 0.44 V within 10 mV over the corners.
+     - Rows headroom, output_level_low and output_level_high; the long mismatch set at ss_hot
+       and ff_cold (doc/mismatch.rst).

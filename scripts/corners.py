@@ -196,7 +196,7 @@ def write(config, folder, output, root=ROOT):
         "each crossing can be compared with them on the same circuits.",
         "",
         "You run the whole set with ``make crossings``. Every corner is one ``signoff sim`` of all the",
-        "block benches through scripts/crossings.toml, with two simulations at a time.",
+        "block benches through scripts/crossings.toml, with JOBS simulations at a time (two by default).",
         "",
         "Corners",
         "-------",

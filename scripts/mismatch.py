@@ -122,6 +122,17 @@ def collect(limits, folder, count):
     return results
 
 
+def own_record(folder, name):
+    """The first line of a set's own record file, or None when the set has none."""
+    path = folder / name
+    if not path.is_file():
+        return None
+    text = path.read_text().strip()
+    if not text:
+        raise MismatchError(f"{path} is empty")
+    return text.splitlines()[0]
+
+
 def cpu_minutes(folder, name):
     path = folder / f"{name}.time"
     if not path.is_file():
@@ -151,7 +162,7 @@ def write(config, folder, output, count):
         "each set. Sigma is the sample standard deviation, and the worst sample is the one with the",
         "least margin to the row's limit.",
         "",
-        "You run the whole set with ``make mismatch``, two simulations at a time, and a short",
+        "You run the whole set with ``make mismatch`` (JOBS simulations at a time, two by default), and a short",
         "check of the machinery with ``make mismatch MISMATCH_SAMPLES=2``. The CPU time of each set",
         "is given with its samples below.",
         "",
@@ -180,9 +191,12 @@ def write(config, folder, output, count):
         minutes = cpu_minutes(folder, name)
         title = f"{bench} at {corner}"
         lines += [title, "-" * len(title), ""]
-        lines.append(f"``signoff sim signoff/currentmixsplit.toml {bench} --corner {corner} --samples {count} -j 2``"
-                     f" exited with status {status}"
+        command = own_record(folder, f"{name}.cmd") or f"signoff sim signoff/currentmixsplit.toml {bench} --corner {corner} --samples {count} -j 2"
+        lines.append(f"``{command}`` exited with status {status}"
                      + (f" after {minutes:.1f} CPU minutes." if minutes is not None else "."))
+        started = own_record(folder, f"{name}.run.txt")
+        if started and started != stamp:
+            lines.append(f"This set ran on its own, from the run of {started}.")
         lines.append("")
         if not found:
             lines += [f"No figures: {error}", ""]

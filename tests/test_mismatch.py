@@ -113,6 +113,26 @@ class Document(unittest.TestCase):
         self.assertEqual(len(failures), 1)
         self.assertIn("frontend_ff_cold", failures[0])
         self.assertIn("not measured", text)
+        self.assertIn("--samples 2 -j 2", text)
+        self.assertNotIn("ran on its own", text)
+
+    def test_set_with_its_own_run(self):
+        print("mismatch: a set run on its own names its command and run")
+        (self.folder / "clock_ss_cold.cmd").write_text("signoff sim X clock --corner ss_cold --samples 2 -j 3\n")
+        (self.folder / "clock_ss_cold.run.txt").write_text("2026-01-02 00:00 UTC def5678\n")
+        (self.folder / "frontend_ss_hot.run.txt").write_text("2026-01-01 00:00 UTC abc1234\n")
+        output = self.folder / "mismatch.rst"
+        mismatch.write("signoff/currentmixsplit.toml", self.folder, output, 2)
+        text = output.read_text()
+        self.assertIn("``signoff sim X clock --corner ss_cold --samples 2 -j 3``", text)
+        self.assertIn("This set ran on its own, from the run of 2026-01-02 00:00 UTC def5678.", text)
+        self.assertEqual(text.count("ran on its own"), 1)
+
+    def test_empty_record_fails(self):
+        print("mismatch: an empty command record fails")
+        (self.folder / "clock_ss_cold.cmd").write_text("")
+        with self.assertRaises(mismatch.MismatchError):
+            mismatch.write("signoff/currentmixsplit.toml", self.folder, self.folder / "mismatch.rst", 2)
 
 
 if __name__ == "__main__":
