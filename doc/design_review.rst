@@ -238,8 +238,8 @@ measurement code against synthetic records. The figures below come from schemati
        ``test_split_channel_one_off_half_period_fails``, ``test_frontend_without_tone_fails`` and
        ``test_split_without_low_tone_fails``.
    * - R6
-     - At ss_cold the tail reference's pMOS source xlv_src keeps only about 0.19 V of Vsd and
-       delivers 42 uA against 45 uA at tt (bias cell op at the four corners, commit 91fa29d).
+     - At ss_cold the tail reference's pMOS source xlv_src keeps only 0.19 V of Vsd (lv_a at
+       1.522 V on a 1.71 V supply; operating points of the ``make crossings`` run of f563a79).
      - minor
      - Not changed. The reference voltage rests on an nMOS gate-source drop, whose change with
        the current is logarithmic: lv_r is 0.755 V at ss_cold against 0.737 V at tt, and the mixer

@@ -194,9 +194,8 @@ def write(config, folder, output, count):
         command = own_record(folder, f"{name}.cmd") or f"signoff sim signoff/currentmixsplit.toml {bench} --corner {corner} --samples {count} -j 2"
         lines.append(f"``{command}`` exited with status {status}"
                      + (f" after {minutes:.1f} CPU minutes." if minutes is not None else "."))
-        started = own_record(folder, f"{name}.run.txt")
-        if started and started != stamp:
-            lines.append(f"This set ran on its own, from the run of {started}.")
+        if started := own_record(folder, f"{name}.run.txt"):
+            lines.append(f"The set started {started}.")
         lines.append("")
         if not found:
             lines += [f"No figures: {error}", ""]

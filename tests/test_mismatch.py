@@ -114,10 +114,10 @@ class Document(unittest.TestCase):
         self.assertIn("frontend_ff_cold", failures[0])
         self.assertIn("not measured", text)
         self.assertIn("--samples 2 -j 2", text)
-        self.assertNotIn("ran on its own", text)
+        self.assertNotIn("The set started", text)
 
     def test_set_with_its_own_run(self):
-        print("mismatch: a set run on its own names its command and run")
+        print("mismatch: a set with its own records names its command and start")
         (self.folder / "clock_ss_cold.cmd").write_text("signoff sim X clock --corner ss_cold --samples 2 -j 3\n")
         (self.folder / "clock_ss_cold.run.txt").write_text("2026-01-02 00:00 UTC def5678\n")
         (self.folder / "frontend_ss_hot.run.txt").write_text("2026-01-01 00:00 UTC abc1234\n")
@@ -125,8 +125,9 @@ class Document(unittest.TestCase):
         mismatch.write("signoff/currentmixsplit.toml", self.folder, output, 2)
         text = output.read_text()
         self.assertIn("``signoff sim X clock --corner ss_cold --samples 2 -j 3``", text)
-        self.assertIn("This set ran on its own, from the run of 2026-01-02 00:00 UTC def5678.", text)
-        self.assertEqual(text.count("ran on its own"), 1)
+        self.assertIn("The set started 2026-01-02 00:00 UTC def5678.", text)
+        self.assertIn("The set started 2026-01-01 00:00 UTC abc1234.", text)
+        self.assertEqual(text.count("The set started"), 2)
 
     def test_empty_record_fails(self):
         print("mismatch: an empty command record fails")

@@ -109,8 +109,7 @@ and the mixers' own HD3 row) and `signoff run signoff/currentmixsplit.toml` (eve
 front end). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`. CI (`.ci/run`) does the same from an empty
 home folder, prints the pending list and fails unless both configurations end PASS or OPEN. It
-took 76 minutes (464 CPU minutes) for commit 91fa29d on 8 cores, shared with other simulations
-for most of that time.
+took 61 minutes (464 CPU minutes) for commit 7884d0c on 8 cores, with nothing else running.
 
 While designing, run one bench at one corner:
 
