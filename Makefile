@@ -113,11 +113,10 @@ mismatch-run:
 	for set in $(MISMATCH_SETS); do \
 	  bench=$${set%%:*}; corner=$${set##*:}; \
 	  echo "mismatch: $$bench at $$corner, $(MISMATCH_SAMPLES) samples"; \
+	  command="signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS)"; \
 	  echo "$(RUN_STAMP)" > $(MISMATCH_OUT)/$${bench}_$$corner.run.txt; \
-	  echo "signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS)" \
-	    > $(MISMATCH_OUT)/$${bench}_$$corner.cmd; \
-	  /usr/bin/time -f "%U %S %e" -o $(MISMATCH_OUT)/$${bench}_$$corner.time \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
+	  echo "$$command" > $(MISMATCH_OUT)/$${bench}_$$corner.cmd; \
+	  /usr/bin/time -f "%U %S %e" -o $(MISMATCH_OUT)/$${bench}_$$corner.time $$command \
 	    --out $(MISMATCH_OUT)/$${bench}_$$corner > $(MISMATCH_OUT)/$${bench}_$$corner.log 2>&1; \
 	  echo $$? > $(MISMATCH_OUT)/$${bench}_$$corner.status; \
 	  grep -E "missed|failed" $(MISMATCH_OUT)/$${bench}_$$corner.log || true; \

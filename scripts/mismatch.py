@@ -191,7 +191,7 @@ def write(config, folder, output, count):
         minutes = cpu_minutes(folder, name)
         title = f"{bench} at {corner}"
         lines += [title, "-" * len(title), ""]
-        command = own_record(folder, f"{name}.cmd") or f"signoff sim signoff/currentmixsplit.toml {bench} --corner {corner} --samples {count} -j 2"
+        command = own_record(folder, f"{name}.cmd") or f"signoff sim signoff/currentmixsplit.toml {bench} --corner {corner} --samples {count}"
         lines.append(f"``{command}`` exited with status {status}"
                      + (f" after {minutes:.1f} CPU minutes." if minutes is not None else "."))
         if started := own_record(folder, f"{name}.run.txt"):

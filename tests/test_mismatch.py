@@ -113,7 +113,7 @@ class Document(unittest.TestCase):
         self.assertEqual(len(failures), 1)
         self.assertIn("frontend_ff_cold", failures[0])
         self.assertIn("not measured", text)
-        self.assertIn("--samples 2 -j 2", text)
+        self.assertIn("--corner ss_hot --samples 2``", text)
         self.assertNotIn("The set started", text)
 
     def test_set_with_its_own_run(self):

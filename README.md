@@ -15,7 +15,7 @@ where the row asks for it. Two project rows are not met: the largest terminal vo
 MOSFET (2.17 V at ff_cold against 1.95 V, from the limiter's and divider's clock feedthrough) and
 the highest output common mode (0.80 V at ff_cold against 0.67 V). Outside CI, the output level
 fails at the kit's skewed process corners and at 1.89 V and 0 C, and the filter's HD3 at the
-skewed corners (`make crossings`, `doc/corners.rst`). The 30-seed mismatch set meets the image,
+skewed corners (`make crossings`, run of f563a79, extracted mixers, `doc/corners.rst`). The 30-seed mismatch set meets the image,
 duty and skew rows with the mixers extracted: image -39.7 dBc worst at ss_hot and -41.9 dBc at
 ff_cold, skew 2.9 ps and duty 49.91% worst at ss_cold (`make mismatch`, `doc/mismatch.rst`). The
 mode controller, the real-number model, the calibration script and two of the planted faults are
