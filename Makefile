@@ -7,7 +7,7 @@ PYTHON ?= python3
 RUN ?= of the last make signoff
 JOBS ?= 2
 
-.PHONY: all check test layout layout-plot signoff bench sample-delay cpu schematic results plots pending clean \
+.PHONY: all check test logic flow controller-spice layout layout-plot signoff bench sample-delay cpu schematic results plots pending clean \
 	crossings crossings-run crossings-doc mismatch mismatch-run mismatch-doc
 
 all: signoff
@@ -21,6 +21,17 @@ test:
 signoff: layout
 	signoff run signoff/mixers.toml
 	signoff run $(CONFIG)
+
+# Run the controller's benches, and the controller through the stock flow into build/flow
+logic:
+	$(PYTHON) scripts/logic.py
+
+flow:
+	flow/run.sh
+
+# Map the controller onto kit cells for the transistor-level benches
+controller-spice:
+	$(PYTHON) scripts/controller_spice.py
 
 # Draw the mixers into build/layout
 # A script error leaves Magic running to its end, so the GDS is checked for.
@@ -44,7 +55,7 @@ sample-delay:
 
 # Time every bench once at tt
 cpu:
-	$(PYTHON) scripts/bench_cpu.py $(CONFIG) tt
+	$(PYTHON) scripts/bench_cpu.py $(CONFIG) tt $(JOBS)
 
 pending:
 	@cat signoff/pending

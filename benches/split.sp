@@ -1,11 +1,13 @@
 * split: upper-band fold in normal mode
 
 .include $ROOT/spice/currentmixsplit.spice
-.include $ROOT/benches/include/fixture.spice
+.include $ROOT/spice/mode_controller.spice
+.include $ROOT/benches/include/fixture_controller.spice
+.include $ROOT/benches/include/controller_holds.spice
 
 .control
 .include $ROOT/benches/include/corner.ctl
-.include $ROOT/benches/include/trim_search.ctl
+.include $ROOT/benches/include/controller_search.ctl
 
 * Apply 21.875 and 140.625 MHz at 200 mVpp each
 alter @vin_p_a[sin] = [ 0 0.05 21.875e6 ]
@@ -13,10 +15,10 @@ alter @vin_n_a[sin] = [ 0 -0.05 21.875e6 ]
 alter @vin_p_b[sin] = [ 0 0.05 140.625e6 ]
 alter @vin_n_b[sin] = [ 0 -0.05 140.625e6 ]
 
-* Run in normal mode
-.include $ROOT/benches/include/normal.ctl
-save v(xdut.lo_q) v(xdut.lo_qb) v(out0_p) v(out0_n) v(out1_p) v(out1_n)
-tran 20p 372n
+* Run from reset through the serial write of normal mode at the code
+save v(xdut.lo_q) v(xdut.lo_qb) v(out0_p) v(out0_n) v(out1_p) v(out1_n) v(sle) v(trim0) v(trim1) v(trim2)
+tran 20p 462n
 wrdata split.dat v(xdut.lo_q) v(xdut.lo_qb) v(out0_p) v(out0_n) v(out1_p) v(out1_n)
+wrdata split_write.dat v(sle) v(trim0) v(trim1) v(trim2)
 .endc
 .end

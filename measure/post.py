@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import clock, mixing, noise_parts, response, settling, spectra, stress, timing
+from . import clock, mixing, modes, mon, noise_parts, response, settling, spectra, stress, timing, trim
 from .records import MeasureError, print_figures, read_raw, read_wrdata
 from .sample_delay import SAMPLE_DELAY_S
 
@@ -14,6 +14,7 @@ PERIOD_S = 5e-9
 RATE_HZ = 400e6
 COUNT = 128
 RECORD_START_S = 40e-9
+WRITE_RECORD_START_S = 130e-9
 FULL_SCALE_PEAK_V = 0.2
 SPLIT_TONE_PEAK_V = 0.1
 MIN_TONE_SHARE = 0.1
@@ -47,10 +48,34 @@ def check_tone(record, frequency_bin, peak, name):
         raise MeasureError(f"{name}: tone at bin {frequency_bin} is {amplitude * 1e3:.3g} mV, the output carries no tone")
 
 
+def applied_code(folder, name, start):
+    """Trim code on the controller's lines after its one serial write, checked against the search."""
+    names = ["v(sle)", "v(trim0)", "v(trim1)", "v(trim2)"]
+    time, vectors = read_wrdata(Path(folder) / name, names, min_rows=100)
+    level = np.max(vectors["v(sle)"])
+    if level < 1.0:
+        raise MeasureError(f"{name}: sle never rises, the word was not applied")
+    rising = np.nonzero((vectors["v(sle)"][:-1] < level / 2) & (vectors["v(sle)"][1:] >= level / 2))[0]
+    if len(rising) != 1 or time[rising[0]] > start:
+        raise MeasureError(f"{name}: {len(rising)} sle rising edges, one before the record was expected")
+    code = 0
+    for bit in range(3):
+        line = vectors[f"v(trim{bit})"][time >= start]
+        high = line > level / 2
+        if np.any(np.abs(line - level / 2) < level / 4) or high.min() != high.max():
+            raise MeasureError(f"{name}: trim{bit} is not a steady logic level during the record")
+        code += int(high[0]) << bit
+    searched, _ = trim.search(folder)
+    if code != searched:
+        raise MeasureError(f"{name}: the controller applied code {code}, the search chose {searched}")
+    return code
+
+
 def split(folder):
-    """Fold of the upper band, both channels at the same 400 MS/s instants."""
+    """Fold of the upper band, both channels at the same 400 MS/s instants, after the serial write."""
+    applied_code(folder, "split_write.dat", WRITE_RECORD_START_S)
     time, vectors, lo_q, lo_qb = clocked_record(folder, "split.dat")
-    on0 = timing.sampling_instants(time, lo_q, lo_qb, 0.0, COUNT // 2, RECORD_START_S, PERIOD_S)
+    on0 = timing.sampling_instants(time, lo_q, lo_qb, 0.0, COUNT // 2, WRITE_RECORD_START_S, PERIOD_S)
     on1 = timing.sampling_instants(time, lo_qb, lo_q, 0.0, COUNT // 2, on0[0], PERIOD_S)
     check_half_period(on0, on1)
     instants = np.sort(np.concatenate([on0, on1])) + SAMPLE_DELAY_S
@@ -225,6 +250,12 @@ def stress_figures(folder, root=None):
     return {"max_v": worst.volts}
 
 
+def mon_figures(folder):
+    """clk_in to mon delay at every clock amplitude, each judged on its own."""
+    delays = mon.mon_figures(Path(folder))
+    return {"delay_ns": delays, "spread_ns": max(delays) - min(delays)}
+
+
 BENCHES = {
     "split": split,
     "frontend": frontend,
@@ -236,6 +267,8 @@ BENCHES = {
     "supply": supply,
     "startup": startup,
     "stress": stress_figures,
+    "mon": mon_figures,
+    "modes": lambda folder: modes.modes(Path(folder)),
 }
 
 

@@ -73,11 +73,12 @@ def read_wrdata(path, names, min_rows=2):
 
 
 def print_figures(figures):
-    """Print figures as the benches' name = value lines."""
-    for name, value in figures.items():
-        if value is None or not np.isfinite(value):
-            raise MeasureError(f"figure {name} has no value")
-        print(f"{name} = {value:.6g}")
+    """Print figures as the benches' name = value lines; a list prints one line a value."""
+    for name, values in figures.items():
+        for value in values if isinstance(values, list) else [values]:
+            if value is None or not np.isfinite(value):
+                raise MeasureError(f"figure {name} has no value")
+            print(f"{name} = {value:.6g}")
 
 
 def read_raw(path, min_rows=2):

@@ -17,11 +17,40 @@ def write_record(path, time, columns):
     np.savetxt(path, table, fmt="%.10e", header=" time " + names, comments="")
 
 
+def write_search(folder):
+    """Trim sweeps whose average bandwidth lies nearest 110 MHz at code 4."""
+    frequency = np.logspace(6, 10, 401)
+    for code in range(8):
+        for channel in (0, 1):
+            corner = 150e6 - 10e6 * code + 2e6 * channel
+            value = 1 / (1 + 1j * frequency / corner)
+            lines = [" frequency v(test_out) v(test_out)"]
+            lines += [f" {f:.9e} {v.real:.9e} {v.imag:.9e}" for f, v in zip(frequency, value)]
+            (folder / f"search_ch{channel}_code{code}").write_text("\n".join(lines) + "\n")
+
+
+def write_serial(folder, code, sle_edges=(102e-9,), stop=462e-9):
+    """Controller lines of a write: code 3 from reset, the new code from each sle edge on."""
+    time = np.arange(0, stop, 50e-12)
+    sle = np.zeros_like(time)
+    lines = {f"v(trim{bit})": np.full_like(time, 1.8 * ((3 >> bit) & 1)) for bit in range(3)}
+    for edge in sle_edges:
+        sle[(time >= edge) & (time < edge + 10e-9)] = 1.8
+        for bit in range(3):
+            lines[f"v(trim{bit})"][time >= edge + 0.3e-9] = 1.8 * ((code >> bit) & 1)
+    write_record(folder / "split_write.dat", time, {"v(sle)": sle, **lines})
+
+
 class ClockedBenches(unittest.TestCase):
     first_rise = 9.87e-9
 
-    def folder(self, name, tones, gains=(1.0, 1.0), drop_clock=False, stop=372e-9, high_share=0.5):
+    def folder(self, name, tones, gains=(1.0, 1.0), drop_clock=False, stop=None, high_share=0.5, code=4, applied=None):
         folder = Path(tempfile.mkdtemp())
+        if stop is None:
+            stop = 462e-9 if name == "split.dat" else 372e-9
+        if name == "split.dat":
+            write_search(folder)
+            write_serial(folder, code if applied is None else applied)
         time = np.arange(0, stop, 5e-12)
         lo_q, lo_qb = synthetic.lo_lines(time, self.first_rise)
         if high_share != 0.5:
@@ -58,7 +87,23 @@ class ClockedBenches(unittest.TestCase):
         # Channel 0's 64th commutation lies inside the record, channel 1's last one does not
         tones = [(21.875e6, 0.1, 0.2), (140.625e6, 0.1, 1.3)]
         with self.assertRaises(MeasureError):
-            post.split(self.folder("split.dat", tones, stop=362.0e-9))
+            post.split(self.folder("split.dat", tones, stop=452.0e-9))
+
+    def test_split_code_other_than_searched_fails(self):
+        tones = [(21.875e6, 0.1, 0.2), (140.625e6, 0.1, 1.3)]
+        figures = post.split(self.folder("split.dat", tones, applied=4))
+        self.assertIn("fold_db", figures)
+        for applied in (3, 5, 1):
+            with self.assertRaises(MeasureError):
+                post.split(self.folder("split.dat", tones, applied=applied))
+
+    def test_split_without_write_or_with_late_write_fails(self):
+        tones = [(21.875e6, 0.1, 0.2), (140.625e6, 0.1, 1.3)]
+        for edges in ((), (102e-9, 200e-9), (140e-9,)):
+            folder = self.folder("split.dat", tones)
+            write_serial(folder, 4, sle_edges=edges)
+            with self.assertRaises(MeasureError):
+                post.split(folder)
 
     def test_split_channel_one_off_half_period_fails(self):
         tones = [(21.875e6, 0.1, 0.2), (140.625e6, 0.1, 1.3)]

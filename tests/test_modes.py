@@ -1,0 +1,88 @@
+"""Mode walk figures from synthetic records."""
+
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from measure import modes, post
+from measure.records import MeasureError
+from tests.test_post import write_record
+
+LEVEL = 1.8
+
+
+def walk(swap_through=False, gains=(1.0, 0.5), held=1e-3, off_current=0.4e-3, mon_after=33):
+    """Synthetic mode walk: lines after the table, tones after the gains, mon after mon_after ck200 rises."""
+    time = np.arange(0, 485e-9, 20e-12)
+    table = {name: expected for name, _, _, expected in modes.SEGMENTS}
+    edges = [("normal", 2e-9), ("channel-0 through", 180e-9), ("channel-1 through", 300e-9), ("both off", 420e-9), ("reset", 470e-9)]
+    if swap_through:
+        table["channel-0 through"], table["channel-1 through"] = table["channel-1 through"], table["channel-0 through"]
+    columns = {}
+    for index, line in enumerate(modes.LINES):
+        values = np.full_like(time, LEVEL * modes.SEGMENTS[-1][3][index])
+        for name, start in edges:
+            values[time >= start] = LEVEL * table[name][index]
+        columns[f"v({line})"] = values
+    tone = 0.2 * np.sin(2 * np.pi * modes.TONE_HZ * time)
+    outputs = {0: np.zeros_like(time), 1: np.zeros_like(time)}
+    for channel, (start, stop) in ((0, (180e-9, 300e-9)), (1, (300e-9, 420e-9))):
+        inside = (time >= start) & (time < stop)
+        outputs[channel][inside] = gains[channel] * tone[inside]
+        outputs[1 - channel][inside] = held * tone[inside]
+    for channel in (0, 1):
+        columns[f"v(out{channel}_p)"] = 0.5 + outputs[channel] / 2
+        columns[f"v(out{channel}_n)"] = 0.5 - outputs[channel] / 2
+    columns["v(test_out)"] = np.where(time < 300e-9, columns["v(out0_p)"], columns["v(out1_p)"])
+    columns["i(vdd)"] = np.where((time >= 420e-9) & (time < 470e-9), -off_current, -15e-3)
+    phase = np.mod(time - 9.5e-9, 5e-9)
+    lo_q = np.where((time >= 9.5e-9) & (time < 180e-9) & (phase < 2.5e-9), 1.8, 0.9)
+    columns["v(xdut.lo_q)"] = lo_q
+    columns["v(mon)"] = np.where(time >= 9.5e-9 + (mon_after - 1) * 5e-9 + 1e-9, LEVEL, 0.0)
+    for bit in range(3):
+        columns[f"v(trim{bit})"] = np.full_like(time, LEVEL * ((3 >> bit) & 1))
+    folder = Path(tempfile.mkdtemp())
+    write_record(folder / "modes.dat", time, {name: columns[name] for name in modes.NAMES})
+    return folder
+
+
+class ModeWalk(unittest.TestCase):
+    def test_known_walk(self):
+        print("modes: synthetic walk with gains 1 and 0.5")
+        figures = modes.modes(walk())
+        self.assertEqual(figures["line_errors"], 0)
+        self.assertAlmostEqual(figures["through0_db"], 0.0, delta=0.05)
+        self.assertAlmostEqual(figures["through1_db"], -6.02, delta=0.05)
+        self.assertAlmostEqual(figures["test0_db"], 0.0, delta=0.05)
+        self.assertAlmostEqual(figures["held1_db"], -60.0, delta=0.1)
+        self.assertAlmostEqual(figures["held0_db"], -54.0, delta=0.1)
+        self.assertAlmostEqual(figures["off_idd_ma"], 0.4, delta=0.01)
+        self.assertEqual(figures["mon_edges"], 33)
+
+    def test_swapped_through_counts_errors(self):
+        with self.assertRaises(MeasureError):
+            # Channel 0 carries no tone in its window once the modes are swapped
+            modes.modes(walk(swap_through=True, gains=(0.0, 1.0)))
+        figures = modes.modes(walk(swap_through=True))
+        self.assertGreater(figures["line_errors"], 0)
+
+    def test_mon_count(self):
+        self.assertEqual(modes.modes(walk(mon_after=32))["mon_edges"], 32)
+
+    def test_tone_amplitude(self):
+        time = np.arange(0, 200e-9, 10e-12)
+        signal = 0.3 * np.cos(2 * np.pi * modes.TONE_HZ * time + 0.4) + 0.7
+        self.assertAlmostEqual(modes.tone_amplitude(time, signal, 20e-9, 20e-9 + 2 / modes.TONE_HZ), 0.3, places=4)
+        with self.assertRaises(MeasureError):
+            modes.tone_amplitude(time, signal, 150e-9, 250e-9)
+
+    def test_missing_record_fails(self):
+        with self.assertRaises(MeasureError):
+            modes.modes(Path(tempfile.mkdtemp()))
+        self.assertEqual(post.main(["modes", tempfile.mkdtemp()]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
