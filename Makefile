@@ -7,7 +7,7 @@ PYTHON ?= python3
 RUN ?= of the last make signoff
 JOBS ?= 2
 
-.PHONY: all check test logic flow controller-spice layout layout-plot signoff bench sample-delay cpu schematic results plots pending clean \
+.PHONY: all check test logic flow controller-spice model-run model-hd3 model-image layout layout-plot signoff bench sample-delay cpu schematic results plots pending clean \
 	crossings crossings-run crossings-doc mismatch mismatch-run mismatch-doc
 
 all: signoff
@@ -28,6 +28,17 @@ logic:
 
 flow:
 	flow/run.sh
+
+# Run the model bench at tt, then the records too long for CI on its first sample
+MODEL_RUN ?= build/model_run/spec/model/tt_sample_1
+model-run:
+	signoff sim $(CONFIG) model --corner tt -j $(JOBS) --out build/model_run
+
+model-hd3:
+	$(PYTHON) scripts/model_hd3_sweep.py $(MODEL_RUN)
+
+model-image:
+	$(PYTHON) scripts/model_image_sweep.py $(MODEL_RUN)
 
 # Map the controller onto kit cells for the transistor-level benches
 controller-spice:

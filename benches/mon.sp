@@ -1,4 +1,4 @@
-* mon: clk_in to mon delay at three clock amplitudes
+* mon: clk_in to mon delay at the smallest and largest clock
 
 .include $ROOT/spice/mode_controller.spice
 
@@ -50,18 +50,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* Run to the first mon edge at 0.3 Vpp and 1.8 Vpp sine and a rail-to-rail square
-* The first mon edge follows the 33rd ck200 edge, about 175 ns after reset release
+* Run to the first mon edge with a 0.3 Vpp sine and a rail-to-rail square
+* These are the slowest and the fastest clock edges at the pin. The first mon edge follows the
+* 33rd ck200 edge, about 175 ns after reset release.
 let rail = @vdd[dc]
-let swing = rail/2
 save v(clk_pin) v(lo_q) v(mon)
 tran 20p 185n
 wrdata mon_sine_small.dat v(clk_pin) v(lo_q) v(mon)
-destroy all
-
-alter @vclk_sine[sin] = [ 0 $&swing 400e6 ]
-tran 20p 185n
-wrdata mon_sine_rail.dat v(clk_pin) v(lo_q) v(mon)
 destroy all
 
 alter @vclk_sine[sin] = [ 0 0 400e6 ]

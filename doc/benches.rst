@@ -1,13 +1,25 @@
 Testbenches
 ===========
 
-Every bench of the sign-off is a plain ngspice deck in ``benches/``. The whole-front-end benches
-include ``spice/currentmixsplit.spice`` and the fixture in ``benches/include/fixture.spice``: the
-input through 50 ohm per side at 1.1 V common mode, the 400 MHz clock as a 0.6 Vpp sine through
-50 ohm, the controller lines through two sky130_fd_sc_hd__inv_1 each, 0.5 pF on every channel
-output, 2 pF on test_out and a sky130_fd_sc_hd__dfxtp_1 clock pin on ck200. The control steps
-shared between benches (corner record, trim search, modes) are in ``benches/include/*.ctl``.
-Python in ``measure/`` turns each bench's records into the printed figures.
+Every bench of the sign-off is a plain ngspice deck in ``benches/`` or a command. The
+whole-front-end benches include ``spice/currentmixsplit.spice`` and one of two fixtures, both
+with the input through 50 ohm per side at 1.1 V common mode, the 400 MHz clock as a 0.6 Vpp sine
+through 50 ohm, 0.5 pF on every channel output and 2 pF on test_out.
+
+- ``benches/include/fixture_controller.spice`` (split, supply, modes) holds the mode controller
+  as its netlist of kit cells (``spice/mode_controller.spice``), supplied from vdd, with 2 pF on
+  mon. rst_n, sclk, sdi and sle come from PWL sources through two sky130_fd_sc_hd__inv_1 each.
+  Reset is released at 2 ns into normal mode at code 3, and a write
+  (``benches/include/controller_write.ctl``) shifts five bits at 20 ns sclk from 12 ns and raises
+  sle at 102 ns.
+- ``benches/include/fixture.spice`` (the other benches) drives the controller's lines into the
+  analog top from PWL sources through two sky130_fd_sc_hd__inv_1 each, and loads ck200 with a
+  sky130_fd_sc_hd__dfxtp_1 clock pin. It keeps these benches' CPU time, because the controller's
+  cells cost more simulation time than the analog front end.
+
+The control steps shared between benches (corner record, trim search, modes, writes) are in
+``benches/include/*.ctl``. Python in ``measure/`` turns each bench's records into the printed
+figures.
 
 Whole front end
 ---------------
@@ -19,10 +31,12 @@ Whole front end
      - What it runs
      - Figures
    * - split
-     - Trim search, then normal mode with 21.875 and 140.625 MHz at 200 mVpp each. Reset is
-       released at 2 ns and the first 40 ns are thrown away, which lets the clock start and the
-       filters settle. Both channel outputs are sampled at the same 128 instants at 400 MS/s,
-       0.5 ns after every lo crossing.
+     - Trim search through the controller, then normal mode with 21.875 and 140.625 MHz at
+       200 mVpp each. Reset is released at 2 ns and the searched code is written in normal mode
+       (sle at 102 ns). The first 130 ns are thrown away, which lets the clock start and the
+       filters settle at the new code, and the measurement fails unless the controller's trim
+       lines hold the searched code from then on. Both channel outputs are sampled at the same
+       128 instants at 400 MS/s, 0.5 ns after every lo crossing.
      - fold_db, 20 log10(abs(R0 - R1)/2), where Rc is channel c's phasor at 59.375 MHz over its
        phasor at 21.875 MHz
    * - frontend
@@ -49,8 +63,19 @@ Whole front end
        and share_BLOCK_pct, each block's share of channel 0's noise power from 100 kHz to
        120 MHz (``measure/noise_parts.py``)
    * - supply
-     - Normal mode with 59.375 MHz at 400 mVpp for 40 ns
-     - idd_ma, the vdd current averaged over the last four 5 ns periods
+     - Normal mode at the reset code with 59.375 MHz at 400 mVpp for 40 ns, the controller
+       counting ck200 and the serial pins idle
+     - idd_ma, the vdd current (front end and controller) averaged over the last four 5 ns
+       periods
+   * - modes
+     - 21.875 MHz at 400 mVpp. Reset released at 2 ns into normal mode, then channel-0 through,
+       channel-1 through and both off written over the serial interface (sle at 180, 300 and
+       420 ns), and reset asserted at 470 ns, 485 ns in all
+     - line_errors (controller lines against the mode table at the start, middle and end of each
+       mode), through0_db and through1_db (each channel's gain in its through mode over two tone
+       periods), test0_db and test1_db (test_out against the channel's p output), held0_db and
+       held1_db (the held channel's output tone against the passing one's), off_idd_ma (both
+       off, 440 to 465 ns) and mon_edges (ck200 rises before mon's first rise)
    * - stress
      - Reset released at 2 ns into normal mode, channel-0 through held from 14 to 18 ns, then
        normal mode again to 30 ns, saving every net of every MOSFET of the front end
@@ -87,6 +112,14 @@ input. The clock is a 0.3 Vpp sine, the smallest allowed.
      - 45 ns from reset released at 2 ns; the last 27 ns are measured
      - duty_pct (share of the period with lo0_p above lo0_n, four periods), skew_ps (each line
        timed at the middle of its own swing, worst over four edges of each kind), cross_v
+   * - mon
+     - The bias cell, limiter, divider, mixers and the controller on kit cells, with mon into
+       2 pF. Reset released at 2 ns, 185 ns with a 0.3 Vpp sine clock, then again with a
+       rail-to-rail square clock of 50 ps edges
+     - delay_ns, once for each clock: from the clk_in rise that clocks mon's first rise to that
+       rise, the causing edge being the last clk_in rise ahead of the last ck200 rise ahead of
+       mon, and the measurement fails unless mon rises once after exactly 33 ck200 rises;
+       spread_ns
    * - startup
      - vdd ramped from 0 over 10 ns with the clock and bias current applied, 520 ns
      - ready_ns, the latest of: nbias within 1% of its final value, the limiter input averaged
@@ -96,6 +129,29 @@ input. The clock is a 0.3 Vpp sine, the smallest allowed.
 Every bench that includes the mixers simulates their capacitance-only extraction, which the
 sign-off makes from ``build/layout/mixers.gds``. The other cells are schematics with estimated
 wire loads.
+
+Controller, model and flow
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Figures
+   * - logic
+     - Command (``scripts/logic.py``): the controller's self-checking bench in Verilator with the
+       clock-path model ``model/clock_path.sv`` (every mode, the reset values, the twelve mode
+       changes with sclk stopped after sle, the held divider states, the clock start and mon's
+       period), and the reset test in Icarus
+     - failures, unknown_outputs
+   * - flow
+     - Command (``flow/run.sh``): the controller through the stock OpenROAD flow on sky130hd at
+       the slow and fast corners with a 5% derate, then OpenSTA with one corner loaded at a time
+     - violations, setup_slack_ns, hold_slack_ns
+   * - model
+     - Command (``python3 -m measure.model_bench``), see ``doc/model.rst``
+     - image_delta_db, calibrated_image_dbc
 
 Block benches
 -------------

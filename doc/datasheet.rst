@@ -15,9 +15,13 @@ SiGe HBT Technology at 40GS/s", IEEE Access, 2023, sections II.A and II.B).
 
 The IP is hand-written SPICE on the SKY130 1.8 V devices. The two mixers are drawn in Magic from
 the kit's device generators, and every figure that a mixer takes part in comes from their
-capacitance-only extraction, with the other cells as schematics with estimated wire loads. Each
-figure below says which view it comes from and names its run. The real-number model, the mode
-controller and the calibration script are not built yet.
+capacitance-only extraction, with the other cells as schematics with estimated wire loads. A
+serial mode controller, synthesised onto the kit's standard cells, selects normal operation, a
+through mode of either channel for test, or both channels off, and drives a divided clock to the
+mon pin. A real-number SystemVerilog model of both channels reproduces the transistors' image,
+and a script computes each part's alias-correction FIR from tone-pair measurements on the tester.
+Each figure below says whether it comes from the model, the schematic or the extracted mixers,
+and names its run.
 
 Operating conditions
 --------------------
@@ -56,7 +60,7 @@ Ports
      - Description
    * - vdd, vss
      - supply
-     - 1.71 to 1.89 V
+     - 1.71 to 1.89 V, for the analog front end and the mode controller
    * - in_p, in_n
      - input
      - Differential input, shared by both channels
@@ -71,16 +75,53 @@ Ports
      - Channel outputs, 0.5 pF each
    * - test_out
      - output
-     - Analog test pin: channel 0's or channel 1's p output in the through modes
-   * - ck200
-     - output
-     - 200 MHz tap of the divider (Q) for the mode controller
-   * - run, force_set, force_clear, bias_en, sel0, sel1, trim0 to trim2
+     - Analog test pin: channel 0's or channel 1's p output in the through modes, 2 pF
+   * - sclk, sdi, sle
      - input
-     - Control lines from the mode controller
+     - Serial interface of the mode controller, CMOS levels of vdd
+   * - rst_n
+     - input
+     - Asynchronous reset of the controller, active low
+   * - mon
+     - output
+     - ck200 divided by 64 (3.125 MHz in normal mode), 2 pF
 
-Until the mode controller exists, the testbenches drive its lines through the kit's standard-cell
-inverters (sky130_fd_sc_hd__inv_1), and ck200 drives the clock pin of a sky130_fd_sc_hd__dfxtp_1.
+Inside the IP, the controller drives run, force_set, force_clear, bias_en, sel0, sel1 and
+trim[2:0] into the analog top and takes ck200, a tap of the divider's Q output. The controller is
+``rtl/mode_controller.sv``. Its netlist of the kit's sky130_fd_sc_hd cells,
+``spice/mode_controller.spice``, is made by ``make controller-spice`` (Yosys at tt) and takes a
+buf_16 as the mon pin driver.
+
+Serial interface
+----------------
+
+You write one 5-bit word, mode[1:0] then trim[2:0], most significant bit first. sdi is sampled on
+the rising edge of sclk, and the rising edge of sle applies the whole word at once, so no sclk
+edge is needed after sle. The shift register alone changes while you shift, so the IP keeps its
+mode until sle rises. sclk runs at up to 50 MHz (20 ns period), the rate at which the stock
+flow times the controller. Keep sle low while you shift and raise it at least one sclk period
+after the last rising sclk edge. The testbenches set sdi 10 ns ahead of each rising sclk edge and
+raise sle 10 ns after the fifth one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Reset
+     - Meaning
+   * - 4:3
+     - mode
+     - 00 (after release)
+     - 00 normal, 01 channel-0 through, 10 channel-1 through, 11 both off
+   * - 2:0
+     - trim
+     - 011
+     - Filter capacitor code of both channels (see Trim)
+
+While rst_n is low, every output is held in the reset row of the mode table, whatever the
+register holds. Releasing rst_n enters normal mode at code 3 without a write. A write after
+release changes the mode or the code.
 
 Modes
 -----
@@ -131,10 +172,26 @@ Modes
      - 0
      - 0
 
-The forces are asynchronous and dominate the clock. Reset holds the divider cleared (Q low,
-channel 1 passing) with the clock stopped. When run rises, the clock starts on the third rising
-clk_in edge, and the first divider toggle turns channel 0 on. The testbenches release reset at
-2 ns.
+The controller's lines come straight from flip-flops clocked by sle, so a mode change never
+glitches a force or run. The forces are asynchronous and dominate the clock, so entering a held
+mode takes effect at once. Leaving one, the force is released while the clock is stopped, and
+the limiter's run synchroniser starts the clock on the third rising clk_in edge after run, so
+channel 0 is the first to turn on. Reset holds the divider cleared (Q low, channel 1 passing)
+with the clock stopped, and its release is the same ordered exit.
+
+In channel-0 through, channel 0 passes the input to its outputs and to test_out and channel 1's
+dump pair holds its output at zero, and the other way round in channel-1 through. Both off turns
+every bias mirror off. The clock limiter's self-biased input inverter still draws current while
+a clock is applied.
+
+Monitor pin
+-----------
+
+mon is ck200 divided by 64, retimed on ck200 by a flip-flop beside its pin driver. It rises on the
+33rd rising ck200 edge after reset release and toggles every 32 ck200 periods after that. Its
+rising edge marks a rising edge of ck200, on which channel 0 turns on, so you read the chop
+parity from it against your converter clock. The delay from clk_in to mon is given under
+Electrical characteristics.
 
 Sampling
 --------
@@ -157,6 +214,34 @@ and picks the code whose bandwidth, averaged over both channels, lies nearest 11
 testbench whose figure depends on the filter (split, frontend, hd3, bandwidth, noise) makes the
 same search at 27 C and 1.8 V with its corner's process and its own mismatch before it measures
 at the corner's temperature and supply.
+
+Tester's procedure
+------------------
+
+Every part is characterised at 27 C and 1.8 V, and its alias-correction FIR is computed from its
+own tone-pair measurements.
+
+1. Release rst_n, write channel-0 through at code 3 and read the through gain and the -3 dB
+   bandwidth at test_out. Repeat in channel-1 through.
+2. Repeat for every code, and write the code whose bandwidth, averaged over both channels, lies
+   nearest 110 MHz, in normal mode.
+3. Read the chop parity from mon against the converter clock. Confirm it with the sign of the
+   fold of an upper-band tone, which is opposite in the two channels.
+4. For every frequency f of the grid (10 to 90 MHz in 2.5 MHz steps, without 50 MHz), apply a
+   full-scale tone at f and record both channels, then a tone at 200 MHz minus f and record both
+   channels again. Write each channel's phasor at f into the record file.
+5. Run the script and load its 31 taps into the converter's DSP::
+
+       python3 -m calibration.fir RECORDS --out FIR_FILE
+
+The script sets H1 at each alias frequency to minus the ratio of the two channels' alias
+phasors, so uncalibrated means H1 = 1, and fits the 31 taps to it in the least-squares sense,
+leaving out points within 0.5 MHz of 50, 100 and 150 MHz. The FIR runs at 400 MS/s on channel 1's
+samples, placed in their own slots of the stream with zeros in channel 0's, and its output is
+added to channel 0's samples, as in the pulseless digitizer's correction (section II.B). Channel
+0 is delayed by 15 samples of the stream to match. It
+stops with a message that names the file and line on a missing or garbled record.
+``doc/calibration.rst`` gives the record format and the script's known-answer tests.
 
 Blocks
 ------

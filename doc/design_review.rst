@@ -59,13 +59,16 @@ First review
        state.
      - serious
      - Rising sle applies the word in one step.
-     - Not built yet: the mode controller and its bench.
+     - Row logic_bench: the controller's bench checks all twelve mode changes with sclk stopped
+       after sle; row modes_lines: the modes bench writes three mode changes over sclk, sdi and
+       sle to the controller on kit cells at every corner.
    * - 7
      - Reset gave normal mode directly, so the divider started from an arbitrary state.
      - serious
      - Reset holds the divider cleared with the clock stopped; every clocked bench starts from
        reset and releases it at 2 ns.
-     - Every clocked bench; row startup. The Icarus reset test is not built yet.
+     - Every clocked bench; row startup; row logic_reset (the Icarus reset test); the modes
+       bench, which asserts reset again at its end.
    * - 8
      - Rail-to-rail lo lines crossing at mid-rail turn both switches of a side off at ss_cold.
      - minor
@@ -76,7 +79,7 @@ First review
      - A model step of 39 ps is not 5 ns/128.
      - minor
      - 39.0625 ps.
-     - Not built yet: the model.
+     - Row model_image; the model's own tests.
    * - 10
      - Q to QB skew makes no image, but a per-channel driver mismatch does.
      - minor
@@ -101,12 +104,12 @@ First review
      - A planted 5% load error moves model and transistors alike.
      - minor
      - The circuit fault is channel 1's trim bits reversed in the top netlist.
-     - Not built yet: the planted faults.
+     - The fault entry tests/faults/trim_reversed.patch, caught by row model_image.
    * - 15
      - "An extra inverter in the QB driver" could escape the skew row.
      - minor
      - One driver per phase; the fault names the QB driver's output pMOS.
-     - Not built yet: the planted faults.
+     - The fault entry tests/faults/qb_driver_weak.patch, caught by row skew.
    * - 16
      - At 1.0 V input common mode the tail sinks lose 11% of their current at ss_cold.
      - minor
@@ -159,10 +162,13 @@ Second review
      - The chop parity cannot be learnt from mon unless the clk_in to mon delay spreads by less
        than one clk_in period over corners and clock amplitude.
      - serious
-     - mon is to be retimed by the limited 400 MHz clock next to its output driver, and the
-       clk_in to mon delay measured at every corner and clock amplitude against a 2 ns spread.
-     - Not built yet: the mode controller that drives mon (``mode_controller`` and
-       ``mon_delay`` in ``signoff/pending``).
+     - mon is retimed on ck200 by a flip-flop beside a buf_16 pin driver, so only the clock
+       path, one clock-to-output and the driver lie between clk_in and mon. The delay runs from
+       1.72 ns (ff_cold) to 3.07 ns (ss_cold, 0.3 Vpp sine), a spread of 1.35 ns (``signoff sim``
+       of the mon bench at each corner, 2026-12-20, extracted mixers, controller on kit cells).
+       With a buf_8 the spread was 1.78 ns at one amplitude over two corners (design failures).
+     - Row mon_delay (1.4 to 3.4 ns at every corner, 0.3 Vpp sine and rail-to-rail square);
+       row modes_mon_count.
    * - S4
      - A super source follower's local loop could sit near instability while peaking_db, which
        sees only the 115 MHz filter shape, still passes.

@@ -8,7 +8,7 @@ from .timing import crossings
 CK200_PERIOD_S = 5e-9
 CLOCK_PERIOD_S = 2.5e-9
 FIRST_EDGE_COUNT = 33
-RECORDS = ("sine_small", "sine_rail", "square")
+RECORDS = ("sine_small", "square")
 
 
 def middle(signal):

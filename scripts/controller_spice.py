@@ -21,7 +21,7 @@ PORTS = ["vdd", "vss", "rst_n", "sclk", "sdi", "sle", "ck200", "run", "force_set
          "bias_en", "sel0", "sel1", "trim0", "trim1", "trim2", "mon"]
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 AVOID = "-dont_use *lpflow* -dont_use *probe* -dont_use *clkdly* -dont_use *clkinv* -dont_use *clkbuf*"
-MON_DRIVER = "sky130_fd_sc_hd__buf_8"
+MON_DRIVER = "sky130_fd_sc_hd__buf_16"
 ALIAS_BUFFER = "sky130_fd_sc_hd__buf_2"
 
 # Slave storage nodes of the register cells: (node that equals Q, node that equals not Q)
@@ -165,7 +165,8 @@ def write(cells, pins):
         "",
         "* mon pin driver",
         "* It sits beside the retiming flip-flop, so only one clock-to-output and this stage lie",
-        "* between ck200 and the 2 pF pin",
+        "* between ck200 and the 2 pF pin. A buf_16 takes 1.0 ns into 2 pF at tt, half a buf_8's",
+        "* delay, and so halves this stage's spread over the corners.",
         f"xmon_driver mon_q vss vss vdd vdd mon {MON_DRIVER}",
         ".ends",
     ]

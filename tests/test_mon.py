@@ -58,12 +58,13 @@ class MonDelay(unittest.TestCase):
 
     def test_bench_figures_and_missing_record(self):
         folder = Path(tempfile.mkdtemp())
-        for name, delay in zip(mon.RECORDS, (1.1e-9, 1.5e-9, 0.9e-9)):
+        for name, delay in zip(mon.RECORDS, (1.5e-9, 0.9e-9)):
             time, clock, lo_q, mon_line = record(mon_delay=delay)
             write_record(folder / f"mon_{name}.dat", time, {"v(clk_pin)": clock, "v(lo_q)": lo_q, "v(mon)": mon_line})
         figures = post.mon_figures(folder)
-        self.assertEqual(len(figures["delay_ns"]), 3)
-        self.assertAlmostEqual(figures["delay_ns"][1], 2.1, delta=0.01)
+        self.assertEqual(len(figures["delay_ns"]), 2)
+        self.assertAlmostEqual(figures["delay_ns"][0], 2.1, delta=0.01)
+        self.assertAlmostEqual(figures["delay_ns"][1], 1.5, delta=0.01)
         self.assertAlmostEqual(figures["spread_ns"], 0.6, delta=0.01)
         (folder / "mon_square.dat").unlink()
         with self.assertRaises(MeasureError):

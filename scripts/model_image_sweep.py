@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Image from 10 to 190 MHz before and after the FIR, on the model."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from calibration import fir  # noqa: E402
+from measure import model_bench, model_run  # noqa: E402
+from measure.records import MeasureError  # noqa: E402
+
+
+def sweep(run_folder, out):
+    """Images by input frequency before and after calibration, and the taps."""
+    parameters = model_bench.read_parameters(Path(run_folder) / model_bench.PARAMETERS)
+    executable = model_run.build(out)
+    print(f"running {len(model_run.TONE_BINS)} tones from {run_folder}", flush=True)
+    runs = model_run.tone_runs(executable, parameters, out / "tones")
+    records, coefficients, before, after = model_run.calibrate(runs)
+    fir.write_records(out / "model_tone_records.txt", records)
+    fir.write_coefficients(out / "model_fir.txt", coefficients)
+    return before, after
+
+
+def plot(before, after, path):
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        print("matplotlib is not installed, no plot written")
+        return
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    frequencies = sorted(before)
+    axes.plot([f / 1e6 for f in frequencies], [before[f] for f in frequencies], marker=".", label="uncalibrated")
+    axes.plot([f / 1e6 for f in frequencies], [after[f] for f in frequencies], marker=".", label="31-tap FIR")
+    axes.axhline(-34, color="gray", linestyle="--", linewidth=0.8)
+    axes.axhline(-55, color="gray", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("Input frequency (MHz)")
+    axes.set_ylabel("Image (dBc)")
+    axes.set_title("Image of the interleaved pair (model)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    print(f"wrote {path}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="run folder of one model bench sample (holds model.parameters)")
+    parser.add_argument("--out", default="build/model_records/image", help="working folder and table")
+    parser.add_argument("--plot", default="doc/plots/model_image.png")
+    options = parser.parse_args()
+    out = Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        before, after = sweep(options.run, out)
+    except MeasureError as error:
+        print(f"model image sweep failed: {error}", file=sys.stderr)
+        return 1
+
+    # Write the table and the plot
+    with open(out / "model_image.csv", "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["frequency_mhz", "uncalibrated_dbc", "calibrated_dbc"])
+        for frequency in sorted(before):
+            writer.writerow([f"{frequency / 1e6:.1f}", f"{before[frequency]:.2f}", f"{after[frequency]:.2f}"])
+    print(f"wrote {out / 'model_image.csv'}")
+    worst = max(after, key=after.get)
+    print(f"worst image {max(before.values()):.2f} dBc uncalibrated, {after[worst]:.2f} dBc at {worst / 1e6:.1f} MHz calibrated")
+    plot(before, after, options.plot)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
