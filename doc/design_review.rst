@@ -252,3 +252,53 @@ measurement code against synthetic records. The figures below come from schemati
        load drop still holds at 0.44 V within 10 mV over the corners.
      - Rows headroom, output_level_low and output_level_high; the long mismatch set at ss_hot
        and ff_cold (doc/mismatch.rst).
+
+Review of the controller in the benches
+---------------------------------------
+
+Putting the controller's netlist of kit cells into the benches changed how the benches set modes
+and codes, so the change was worked through as the plan was. The figures come from
+``signoff sim`` runs of one bench at one corner on 2026-12-20 (extracted mixers, controller on
+kit cells), on the netlists of commit 5ff5cff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The trim search's AC operating points have no write history, and node sets on the
+       register are dropped once ngspice falls back to gmin stepping, which the whole front end
+       always does: every register bit settled low and the search found no through response.
+     - serious
+     - Each applied-register bit is held from a bench source through 100 ohm during the search
+       only (1 Tohm otherwise); the transient starts from reset and writes the searched code over
+       the serial interface.
+     - split bench at every corner (code 3 at tt, 0 at ss_cold, as the bandwidth bench finds);
+       the split measurement fails unless the controller's trim lines hold the searched code
+       through the record (test ``test_split_code_other_than_searched_fails``).
+   * - C2
+     - The write of the searched code lands at 102 ns, inside the split bench's old 40 ns to
+       360 ns record, so the record would mix two codes.
+     - serious
+     - The record starts at 130 ns and the run is 462 ns long; the measurement checks that sle
+       rose once before the record.
+     - Test ``test_split_without_write_or_with_late_write_fails``; rows function_tt and
+       function.
+   * - C3
+     - With a buf_8 at the pin, clk_in to mon spread 1.78 ns over ss_cold and ff_cold at one
+       clock amplitude, too close to the 2 ns that the chop parity allows.
+     - serious
+     - buf_16 pin driver; 1.72 to 3.07 ns over every corner and both clocks.
+     - Row mon_delay.
+   * - C4
+     - The controller's cells cost more simulation time than the analog front end: the split
+       bench rose from about 7 to 23 CPU minutes at tt.
+     - minor
+     - The controller sits in the benches that need it (split, supply, modes, mon); the others
+       keep their inverter drivers.
+     - ``doc/bench_cpu.rst``; CI duration.

@@ -13,8 +13,11 @@ from measure import model_bench, model_run  # noqa: E402
 from measure.records import MeasureError  # noqa: E402
 
 
+SPECTRUM_BIN = 24
+
+
 def sweep(run_folder, out):
-    """Images by input frequency before and after calibration, and the taps."""
+    """Images by input frequency before and after calibration, the taps and the tone runs."""
     parameters = model_bench.read_parameters(Path(run_folder) / model_bench.PARAMETERS)
     executable = model_run.build(out)
     print(f"running {len(model_run.TONE_BINS)} tones from {run_folder}", flush=True)
@@ -22,7 +25,7 @@ def sweep(run_folder, out):
     records, coefficients, before, after = model_run.calibrate(runs)
     fir.write_records(out / "model_tone_records.txt", records)
     fir.write_coefficients(out / "model_fir.txt", coefficients)
-    return before, after
+    return before, after, runs, coefficients
 
 
 def plot(before, after, path):
@@ -49,16 +52,46 @@ def plot(before, after, path):
     print(f"wrote {path}")
 
 
+def plot_spectrum(runs, coefficients, path):
+    """Interleaved spectrum of one tone before and after the FIR."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        print("matplotlib is not installed, no plot written")
+        return
+    import numpy as np
+
+    channel0, channel1 = runs[SPECTRUM_BIN]
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for taps, label in ((None, "uncalibrated"), (coefficients, "31-tap FIR")):
+        merged = fir.apply_fir(channel0, channel1, taps)
+        spectrum = np.abs(np.fft.rfft(merged)) * 2 / len(merged)
+        frequency = np.arange(len(spectrum)) * 400e6 / len(merged)
+        axes.plot(frequency / 1e6, 20 * np.log10(np.maximum(spectrum / spectrum.max(), 1e-9)), marker=".", label=label)
+    axes.set_xlabel("Frequency (MHz)")
+    axes.set_ylabel("dBc")
+    axes.set_ylim(-160, 5)
+    axes.set_title(f"Interleaved spectrum, {SPECTRUM_BIN * 2.5:g} MHz tone (model)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    print(f"wrote {path}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="run folder of one model bench sample (holds model.parameters)")
     parser.add_argument("--out", default="build/model_records/image", help="working folder and table")
     parser.add_argument("--plot", default="doc/plots/model_image.png")
+    parser.add_argument("--spectrum", default="doc/plots/model_spectrum.png")
     options = parser.parse_args()
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        before, after = sweep(options.run, out)
+        before, after, runs, coefficients = sweep(options.run, out)
     except MeasureError as error:
         print(f"model image sweep failed: {error}", file=sys.stderr)
         return 1
@@ -73,6 +106,7 @@ def main():
     worst = max(after, key=after.get)
     print(f"worst image {max(before.values()):.2f} dBc uncalibrated, {after[worst]:.2f} dBc at {worst / 1e6:.1f} MHz calibrated")
     plot(before, after, options.plot)
+    plot_spectrum(runs, coefficients, options.spectrum)
     return 0
 
 

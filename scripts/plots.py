@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -15,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from measure import post, spectra  # noqa: E402
 from measure.records import read_wrdata  # noqa: E402
 
-RUNS = ROOT / "build" / "signoff" / "currentmixsplit" / "spec"
+RUNS = Path(os.environ.get("SIGNOFF_RUN", ROOT / "build" / "signoff" / "currentmixsplit")) / "spec"
 OUTPUT = ROOT / "doc" / "plots"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 

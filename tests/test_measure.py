@@ -8,6 +8,7 @@ import numpy as np
 
 from measure import clock, mixing, response, settling, spectra, timing, trim
 from measure.records import MeasureError, read_wrdata
+from tests.test_post import write_search
 from tests import synthetic
 
 RATE = 400e6
@@ -293,14 +294,7 @@ class Responses(unittest.TestCase):
 class TrimSearch(unittest.TestCase):
     def test_search_files(self):
         folder = Path(tempfile.mkdtemp())
-        frequency = np.logspace(6, 10, 401)
-        for code in range(8):
-            for channel in (0, 1):
-                corner = 150e6 - 10e6 * code + 2e6 * channel
-                value = 1 / (1 + 1j * frequency / corner)
-                lines = [" frequency v(test_out) v(test_out)"]
-                lines += [f" {f:.9e} {v.real:.9e} {v.imag:.9e}" for f, v in zip(frequency, value)]
-                (folder / f"search_ch{channel}_code{code}").write_text("\n".join(lines) + "\n")
+        write_search(folder)
         code, averages = trim.search(folder)
         self.assertEqual(code, 4)
         self.assertAlmostEqual(averages[4] / 1e6, 111.0, delta=0.5)

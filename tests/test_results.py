@@ -40,5 +40,22 @@ class Worst(unittest.TestCase):
         self.assertEqual(lines[-1], results.TABLE_END)
 
 
+class Electrical(unittest.TestCase):
+    def test_table_spans_corners_and_samples(self):
+        print("results: electrical table")
+        rows = [{"name": name, "figure": "split.fold_db", "min": -6, "max": -2, "unit": "dB"} for name, _ in results.ELECTRICAL]
+        rows[1]["figure"] = "model.image_delta_db"
+        values = {"function": [("tt", -4.0), ("ss_cold", -4.1)],
+                  results.ELECTRICAL[1][0]: [("tt sample 1", -50.0), ("tt sample 2", -45.0)]}
+        text = "\n".join(results.electrical_table(rows, values, "of a test"))
+        self.assertIn("     - -4\n     - -4.1\n", text)
+        self.assertIn("     - -50 to -45\n", text)
+        self.assertIn("model against extracted mixers", text)
+
+    def test_unknown_row_fails(self):
+        with self.assertRaises(SystemExit):
+            results.electrical_table([], {}, "of a test")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -99,7 +99,9 @@ The noise contributors, the levels and the known limitations are in the datashee
 ## Running it
 
 You need the sign-off command `signoff`, which this project uses and does not contain, ngspice,
-Magic, KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 and GNU make. On a fresh machine, set
+Magic, KLayout, Yosys, OpenROAD with the OpenROAD-flow-scripts (`$FLOW_HOME`, by default
+/opt/orfs/flow), Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 and GNU
+make. On a fresh machine, set
 up and run the measurement tests and the whole sign-off with:
 
 ```
@@ -133,6 +135,11 @@ Other targets:
 | `make mismatch` | Runs the 30-sample mismatch set and writes `doc/mismatch.rst` |
 | `make sample-delay` | Chooses the converter sampling delay from a nominal tt run |
 | `make cpu` | Times every bench at tt into `doc/bench_cpu.rst` |
+| `make logic` | Runs the controller's self-checking bench (Verilator) and reset test (Icarus) |
+| `make flow` | Runs the controller through the stock OpenROAD flow into `build/flow` |
+| `make controller-spice` | Maps the controller onto kit cells, `spice/mode_controller.spice` |
+| `make model-run` | Runs the model bench at tt with its four seeds into `build/model_run` |
+| `make model-hd3`, `make model-image` | HD3 against input level, and the image from 10 to 190 MHz before and after the FIR, on the model |
 
 The long targets take `JOBS=N` simulations at once (two by default).
 
@@ -140,22 +147,28 @@ The long targets take `JOBS=N` simulations at once (two by default).
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One leaf cell a file, and `currentmixsplit.spice`, which only connects them |
+| `spice/` | One leaf cell a file, `currentmixsplit.spice`, which only connects them, and the controller's generated netlist of kit cells |
+| `rtl/` | `mode_controller.sv`, the serial mode controller |
+| `model/` | The real-number model of both channels, and the clock-path model of the controller's bench |
+| `calibration/` | `fir.py`, the tester's alias-correction FIR script |
+| `flow/` | The controller's stock OpenROAD flow: configuration, constraints, run and timing scripts |
 | `layout/` | `mixers.tcl`, the Magic script that draws both mixers from the kit's device generators |
 | `benches/` | ngspice testbenches, and the shared fixture and control steps in `benches/include/` |
 | `measure/` | Python that turns the benches' records into figures (sampling instants, phasors, interleaving, spectra, HD3, bandwidth, duty, skew, trim search, terminal voltages, headroom, noise shares) |
-| `tests/` | Known-answer tests of `measure/` and the document generators, and the planted faults in `tests/faults/` |
+| `tests/` | Known-answer tests of `measure/`, the calibration, the model and the document generators; the controller's benches in `tests/logic/`; the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations (the front end and the drawn mixers), the locked limits and the pending list |
 | `scripts/` | Sampling delay, CPU time, result tables, plots, the crossed-corner and mismatch configurations and their document generators |
 | `doc/` | Datasheet, results, design review, design failures, bench CPU time, plots |
 
 ## Documents
 
-- `doc/datasheet.rst`: operation, ports, modes, trim, sampling, levels, noise, layout and known limitations.
+- `doc/datasheet.rst`: the user's guide: operation, ports, serial interface, modes, monitor pin, sampling, trim, the tester's procedure, the model, levels, noise, layout, mismatch and known limitations.
 - `doc/results.rst`: every row at every corner from the last sign-off run.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and what covers them.
 - `doc/failures.rst`: design failures met while designing, with cause and fix.
 - `doc/benches.rst`: what each testbench runs and measures.
 - `doc/corners.rst`: each block's bench at the crossed corners.
 - `doc/mismatch.rst`: the long mismatch set.
-- `doc/bench_cpu.rst`: CPU time of each bench at one corner.
+- `doc/bench_cpu.rst`: CPU time of each bench in the last sign-off run.
+- `doc/model.rst`: the real-number model, its parameters and its agreement with the transistors.
+- `doc/calibration.rst`: the tester's procedure, the record format and the FIR script's tests.
