@@ -22,6 +22,10 @@ VIEWS = {
     "model": "model against extracted mixers",
     "logic": "RTL (Verilator, Icarus)",
     "flow": "routed netlist (OpenROAD)",
+    "split": "extracted mixers, controller of kit cells",
+    "supply": "extracted mixers, controller of kit cells",
+    "modes": "extracted mixers, controller of kit cells",
+    "mon": "extracted mixers, controller of kit cells",
 }
 DEFAULT_VIEW = "extracted mixers"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
