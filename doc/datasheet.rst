@@ -99,9 +99,9 @@ You write one 5-bit word, mode[1:0] then trim[2:0], most significant bit first. 
 the rising edge of sclk, and the rising edge of sle applies the whole word at once, so no sclk
 edge is needed after sle. The shift register alone changes while you shift, so the IP keeps its
 mode until sle rises. sclk runs at up to 50 MHz (20 ns period), the rate at which the stock
-flow times the controller. Keep sle low while you shift and raise it at least one sclk period
-after the last rising sclk edge. The testbenches set sdi 10 ns ahead of each rising sclk edge and
-raise sle 10 ns after the fifth one.
+flow times the controller. Keep sle low while you shift, raise it at least 10 ns (half an sclk
+period) after the last rising sclk edge, and move sclk again only after sle has fallen. The
+testbenches set sdi 10 ns ahead of each rising sclk edge and raise sle 10 ns after the fifth one.
 
 .. list-table::
    :header-rows: 1
