@@ -52,7 +52,7 @@ option numdgt=10
 
 * Run to the first mon edge with a 0.3 Vpp sine and a rail-to-rail square
 * These are the slowest and the fastest clock edges at the pin. The first mon edge follows the
-* 33rd ck200 edge, about 175 ns after reset release.
+* 33rd ck200 edge, 172 ns into the run at tt.
 let rail = @vdd[dc]
 save v(clk_pin) v(lo_q) v(mon)
 tran 20p 185n
