@@ -663,8 +663,9 @@ otherwise.
   stress bench) against the 1.95 V to which the kit's 1.8 V models are valid. The clock feeds
   through onto isolated inner nodes of the limiter's synchroniser and gate latch and onto the
   divider's slave outputs, and the kit inverters that drive the controller's lines in the stress
-  bench overshoot the force and run lines. No device in the mixers, filters, buffer, bias or test
-  mux goes over 1.95 V.
+  bench overshoot the force and run lines. The controller's own cells do the same: at ff_cold its
+  bias_en line peaks at 1.967 V (modes bench). No device in the mixers, filters, buffer, bias or
+  test mux goes over 1.95 V.
 - The channel output common mode spans 0.48 V (ss_hot) to 0.80 V (ff_cold) against the planned
   0.36 to 0.67 V. The supply moves it 0.18 V and the three follower shifts a further 0.15 V, and
   the mixer switches' headroom allows no larger mixer drop at ff_cold.

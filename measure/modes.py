@@ -3,7 +3,7 @@
 import numpy as np
 
 from .records import MeasureError, read_wrdata
-from .timing import crossings
+from . import mon
 
 TONE_HZ = 21.875e6
 INPUT_PEAK_V = 0.2
@@ -51,16 +51,12 @@ def line_errors(time, vectors, level):
     return errors
 
 
-def mon_edges(time, lo_q, mon, stop):
+def mon_edges(time, lo_q, mon_line, stop):
     """ck200 rises ahead of mon's first rise, which must come before stop."""
-    swing = np.ptp(mon)
-    if swing < 0.5:
-        raise MeasureError(f"mon swings {swing:.3f} V, it never toggles")
-    rises = crossings(time, mon, 0.5 * (np.min(mon) + np.max(mon)), "rise", 0.1 * swing)
+    rises = mon.mon_rises(time, mon_line)
     if len(rises) == 0 or rises[0] > stop:
         raise MeasureError("mon does not rise in normal mode")
-    lo_rises = crossings(time, lo_q, 0.5 * (np.min(lo_q) + np.max(lo_q)), "rise", 0.05 * np.ptp(lo_q))
-    return int(np.sum(lo_rises < rises[0]))
+    return len(mon.ck200_rises(time, lo_q, rises[0]))
 
 
 def modes(folder):

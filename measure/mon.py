@@ -15,6 +15,19 @@ def middle(signal):
     return 0.5 * (float(np.min(signal)) + float(np.max(signal)))
 
 
+def mon_rises(time, mon):
+    """Rising crossings of mon at the middle of its swing, failing if it never toggles."""
+    if np.ptp(mon) < 0.5:
+        raise MeasureError(f"mon swings {np.ptp(mon):.3f} V, it never toggles")
+    return crossings(time, mon, middle(mon), "rise", 0.1 * np.ptp(mon))
+
+
+def ck200_rises(time, lo_q, before):
+    """Rising crossings of lo_q, the divider's Q line that ck200 taps, ahead of an instant."""
+    rises = crossings(time, lo_q, middle(lo_q), "rise", 0.05 * np.ptp(lo_q))
+    return rises[rises < before]
+
+
 def mon_delay(time, clock, lo_q, mon):
     """Time from the clk_in rising crossing that clocks mon's first rise to that rise.
 
@@ -23,15 +36,12 @@ def mon_delay(time, clock, lo_q, mon):
     after exactly 33 ck200 rises, or the count is wrong.
     """
     time = np.asarray(time, dtype=float)
-    if np.ptp(mon) < 0.5:
-        raise MeasureError(f"mon swings {np.ptp(mon):.3f} V, it never toggles")
     if np.ptp(clock) < 0.1:
         raise MeasureError(f"clk_in swings {np.ptp(clock):.3f} V")
-    mon_rises = crossings(time, mon, middle(mon), "rise", 0.1 * np.ptp(mon))
-    if len(mon_rises) != 1:
-        raise MeasureError(f"mon rises {len(mon_rises)} times, once expected")
-    lo_rises = crossings(time, lo_q, middle(lo_q), "rise", 0.05 * np.ptp(lo_q))
-    lo_rises = lo_rises[lo_rises < mon_rises[0]]
+    rises = mon_rises(time, mon)
+    if len(rises) != 1:
+        raise MeasureError(f"mon rises {len(rises)} times, once expected")
+    lo_rises = ck200_rises(time, lo_q, rises[0])
     if len(lo_rises) != FIRST_EDGE_COUNT:
         raise MeasureError(f"mon rises after {len(lo_rises)} ck200 rises, {FIRST_EDGE_COUNT} expected")
     if not np.allclose(np.diff(lo_rises), CK200_PERIOD_S, rtol=0.05):
@@ -40,7 +50,7 @@ def mon_delay(time, clock, lo_q, mon):
     clock_rises = clock_rises[clock_rises < lo_rises[-1]]
     if len(clock_rises) == 0 or lo_rises[-1] - clock_rises[-1] > CLOCK_PERIOD_S:
         raise MeasureError("no clk_in rise within a period ahead of the last ck200 rise")
-    return 1e9 * (mon_rises[0] - clock_rises[-1])
+    return 1e9 * (rises[0] - clock_rises[-1])
 
 
 def mon_figures(folder):

@@ -55,8 +55,8 @@ def applied_code(folder, name, start):
     level = np.max(vectors["v(sle)"])
     if level < 1.0:
         raise MeasureError(f"{name}: sle never rises, the word was not applied")
-    rising = np.nonzero((vectors["v(sle)"][:-1] < level / 2) & (vectors["v(sle)"][1:] >= level / 2))[0]
-    if len(rising) != 1 or time[rising[0]] > start:
+    rising = timing.crossings(time, vectors["v(sle)"], level / 2, "rise", level / 4)
+    if len(rising) != 1 or rising[0] > start:
         raise MeasureError(f"{name}: {len(rising)} sle rising edges, one before the record was expected")
     code = 0
     for bit in range(3):
