@@ -52,16 +52,17 @@ option numdgt=10
 
 * Run to the first mon edge with a 0.3 Vpp sine and a rail-to-rail square
 * These are the slowest and the fastest clock edges at the pin. The first mon edge follows the
-* 33rd ck200 edge, 172 ns into the run at tt.
+* 33rd ck200 edge, 172 ns into the run at tt. A 50 ps step reads the delays 17 and 29 ps later
+* than a 20 ps step at tt.
 let rail = @vdd[dc]
 save v(clk_pin) v(lo_q) v(mon)
-tran 20p 185n
+tran 50p 185n
 wrdata mon_sine_small.dat v(clk_pin) v(lo_q) v(mon)
 destroy all
 
 alter @vclk_sine[sin] = [ 0 0 400e6 ]
 alter @vclk_square[pulse] = [ 0 $&rail 0 50p 50p 1.2n 2.5n ]
-tran 20p 185n
+tran 50p 185n
 wrdata mon_square.dat v(clk_pin) v(lo_q) v(mon)
 .endc
 .end

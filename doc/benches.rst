@@ -163,9 +163,49 @@ reports its gain and phase margin at every trim code.
 Step size
 ---------
 
-The clocked benches run with a 20 ps maximum step. Against a 5 ps step, one nominal frontend run
-at tt gave the same gain within 0.002 dB and a numerical image floor of -96 dBc instead of
--121 dBc, at a third of the CPU time (1.6 against 4.8 minutes).
+The frontend bench and the model bench's normal-mode runs use a 20 ps maximum step. Against a
+5 ps step, one nominal frontend run at tt gave the same gain within 0.002 dB and a numerical
+image floor of -96 dBc instead of -121 dBc, at a third of the CPU time (1.6 against 4.8 minutes).
+A 50 ps step is too coarse there, because it moved the image of the first tt sample from
+-58.1 to -55.7 dBc.
+
+The other benches take the largest step that leaves their figures where the finer step puts
+them. Each was compared on the first tt sample of the sign-off run of 88e1c40, against that
+run's own figures. ngspice's error control still shortens the step at every clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Step
+     - Against
+     - Change in the figures
+     - Time points
+   * - clock
+     - 10 ps
+     - 2 ps
+     - skew +0.002 ps at tt, -0.20 ps at ss_hot sample 6 (the worst), duty within 0.004%
+     - 4515 against 22514
+   * - split
+     - 50 ps
+     - 20 ps
+     - fold within 0.002 dB
+     - 12574 against 24066
+   * - modes
+     - 100 ps
+     - 20 ps
+     - gains within 0.001 dB, off current 0.435 against 0.437 mA
+     - 8000 against about 24600
+   * - mon
+     - 50 ps
+     - 20 ps
+     - delays 17 and 29 ps later (2.139 and 2.105 ns)
+     - 6145 a run against 9250 or more
+   * - hd3, and the model bench's hd3 runs
+     - 100 ps
+     - 20 ps
+     - within 0.01 dB, because the clocks are held
+     - 8631 against about 36000
 
 Long runs
 ---------

@@ -82,10 +82,11 @@ def control_lines():
                   "op", f"wrdata model_level_through{mode} {OUTPUTS}", "destroy all"]
 
     # Record the third harmonic of each channel
+    # The clocks are held, so a 100 ps step is enough
     lines += ["", "* Apply the hd3 tone"] + tone(HD3_HZ)
     for mode in (0, 1):
         lines += ["", f"* Record channel {mode} through", control_text(f"through{mode}.ctl"),
-                  f"save v(out{mode}_p) v(out{mode}_n)", f"tran 20p {HD3_STOP_NS:.4f}n",
+                  f"save v(out{mode}_p) v(out{mode}_n)", f"tran 100p {HD3_STOP_NS:.4f}n",
                   f"wrdata model_hd3_ch{mode} v(out{mode}_p) v(out{mode}_n)", "destroy all"]
 
     # Record the chopped gain of each channel at DC
