@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """HD3 of each channel against input level, on the model."""
 
-import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import model_bench, model_run, post  # noqa: E402
 from measure.records import MeasureError  # noqa: E402
+from scripts import model_records  # noqa: E402
 
 TONE_HZ = 21.875e6
 LEVELS_MVPP = range(100, 801, 100)
@@ -34,12 +33,8 @@ def sweep(run_folder, out):
 
 
 def plot(rows, path):
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        print("matplotlib is not installed, no plot written")
+    plt = model_records.pyplot()
+    if plt is None:
         return
     figure, axes = plt.subplots(figsize=(5, 3.2))
     levels = [row[0] for row in rows]
@@ -49,36 +44,22 @@ def plot(rows, path):
     axes.set_xlabel("Input level (mVpp differential)")
     axes.set_ylabel("HD3 (dBc)")
     axes.set_title("HD3 through, 21.875 MHz (model)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    print(f"wrote {path}")
+    model_records.save(figure, axes, path)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="run folder of one model bench sample (holds model.parameters)")
-    parser.add_argument("--out", default="build/model_records/hd3", help="working folder and table")
-    parser.add_argument("--plot", default="doc/plots/model_hd3.png")
-    options = parser.parse_args()
-    out = Path(options.out)
-    out.mkdir(parents=True, exist_ok=True)
+    options = model_records.options(__doc__, "build/model_records/hd3", {"plot": "doc/plots/model_hd3.png"})
     try:
-        rows = sweep(options.run, out)
+        rows = sweep(options.run, options.out)
     except MeasureError as error:
         print(f"model hd3 sweep failed: {error}", file=sys.stderr)
         return 1
 
     # Write the table and the plot
-    with open(out / "model_hd3.csv", "w", newline="") as table:
-        writer = csv.writer(table)
-        writer.writerow(["level_mvpp", "ch0_dbc", "ch1_dbc"])
-        writer.writerows([(level, f"{ch0:.2f}", f"{ch1:.2f}") for level, ch0, ch1 in rows])
-    print(f"wrote {out / 'model_hd3.csv'}")
+    model_records.write_table(options.out / "model_hd3.csv", ["level_mvpp", "ch0_dbc", "ch1_dbc"],
+                              [(level, f"{ch0:.2f}", f"{ch1:.2f}") for level, ch0, ch1 in rows])
     plot(rows, options.plot)
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

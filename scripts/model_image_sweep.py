@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Image from 10 to 190 MHz before and after the FIR, on the model."""
 
-import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from calibration import fir  # noqa: E402
 from measure import model_bench, model_run  # noqa: E402
 from measure.records import MeasureError  # noqa: E402
+from scripts import model_records  # noqa: E402
 
 
 SPECTRUM_BIN = 24
@@ -29,12 +28,8 @@ def sweep(run_folder, out):
 
 
 def plot(before, after, path):
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        print("matplotlib is not installed, no plot written")
+    plt = model_records.pyplot()
+    if plt is None:
         return
     figure, axes = plt.subplots(figsize=(5, 3.2))
     frequencies = sorted(before)
@@ -45,21 +40,13 @@ def plot(before, after, path):
     axes.set_xlabel("Input frequency (MHz)")
     axes.set_ylabel("Image (dBc)")
     axes.set_title("Image of the interleaved pair (model)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    print(f"wrote {path}")
+    model_records.save(figure, axes, path)
 
 
 def plot_spectrum(runs, coefficients, path):
     """Interleaved spectrum of one tone before and after the FIR."""
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        print("matplotlib is not installed, no plot written")
+    plt = model_records.pyplot()
+    if plt is None:
         return
     import numpy as np
 
@@ -74,41 +61,27 @@ def plot_spectrum(runs, coefficients, path):
     axes.set_ylabel("dBc")
     axes.set_ylim(-160, 5)
     axes.set_title(f"Interleaved spectrum, {SPECTRUM_BIN * 2.5:g} MHz tone (model)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    print(f"wrote {path}")
+    model_records.save(figure, axes, path)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="run folder of one model bench sample (holds model.parameters)")
-    parser.add_argument("--out", default="build/model_records/image", help="working folder and table")
-    parser.add_argument("--plot", default="doc/plots/model_image.png")
-    parser.add_argument("--spectrum", default="doc/plots/model_spectrum.png")
-    options = parser.parse_args()
-    out = Path(options.out)
-    out.mkdir(parents=True, exist_ok=True)
+    options = model_records.options(__doc__, "build/model_records/image",
+                                    {"plot": "doc/plots/model_image.png", "spectrum": "doc/plots/model_spectrum.png"})
     try:
-        before, after, runs, coefficients = sweep(options.run, out)
+        before, after, runs, coefficients = sweep(options.run, options.out)
     except MeasureError as error:
         print(f"model image sweep failed: {error}", file=sys.stderr)
         return 1
 
     # Write the table and the plot
-    with open(out / "model_image.csv", "w", newline="") as table:
-        writer = csv.writer(table)
-        writer.writerow(["frequency_mhz", "uncalibrated_dbc", "calibrated_dbc"])
-        for frequency in sorted(before):
-            writer.writerow([f"{frequency / 1e6:.1f}", f"{before[frequency]:.2f}", f"{after[frequency]:.2f}"])
-    print(f"wrote {out / 'model_image.csv'}")
+    model_records.write_table(options.out / "model_image.csv", ["frequency_mhz", "uncalibrated_dbc", "calibrated_dbc"],
+                              [(f"{frequency / 1e6:.1f}", f"{before[frequency]:.2f}", f"{after[frequency]:.2f}")
+                               for frequency in sorted(before)])
     worst = max(after, key=after.get)
     print(f"worst image {max(before.values()):.2f} dBc uncalibrated, {after[worst]:.2f} dBc at {worst / 1e6:.1f} MHz calibrated")
     plot(before, after, options.plot)
     plot_spectrum(runs, coefficients, options.spectrum)
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())
