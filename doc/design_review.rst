@@ -217,7 +217,9 @@ measurement code against synthetic records. The figures below come from schemati
        10 mV over the corners. The smallest headroom of the signal path is 0.072 V (ss_cold,
        extracted mixers, sign-off run of ``.ci/run`` in a clean clone of 91fa29d).
        The output level at ff_cold (0.80 V) stays unmet after three recorded attempts (see the
-       design failures) and stands in ``signoff/pending``.
+       design failures) and stands in ``signoff/pending``. Three attempts at a level loop around
+       biquad_p, run at the locked and the crossed corners, reached 0.680 V at best and lost
+       filter HD3 at ss_cold, so the crossed-corner rows stay unmet too.
      - Row headroom (``headroom`` command bench, both channels, 1.05 and 1.20 V, both peaks, at
        every corner); rows output_level_low and output_level_high.
    * - R3
