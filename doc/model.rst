@@ -177,8 +177,9 @@ searched code was 3 in every sample, so the filters were fitted at codes 2 and 5
      - -47.31
      - -76.12
 
-The sign-off run of 2026-12-20 in a clean clone of commit 88e1c40 (``.ci/run``) gave the same
-image_delta_db and calibrated_image_dbc in every sample. Row model_image (plus or minus 3 dB) holds in every sample, and so does the stretch row
+The sign-off runs of 2026-12-20 in clean clones of commits 88e1c40 and cdee699 (``.ci/run``)
+gave the same figures within 0.02 dB in every sample. In cdee699 the hd3 runs that fit the cubic
+term take a 100 ps step, and seed 1's image_delta_db reads -1.33 dB. Row model_image (plus or minus 3 dB) holds in every sample, and so does the stretch row
 image_calibrated (-55 dBc). The normal-mode gain at 59.375 MHz reads 0.38 to 0.40 dB lower in
 the model than in the transistors (model -4.26 to -4.41 dB, transistors -3.88 to -4.00 dB),
 because the chopped gain is taken at DC. The error is common to both channels and does not
