@@ -170,8 +170,9 @@ A 50 ps step is too coarse there, because it moved the image of the first tt sam
 -58.1 to -55.7 dBc.
 
 The other benches take the largest step that leaves their figures where the finer step puts
-them. Each was compared on the first tt sample of the sign-off run of 88e1c40, against that
-run's own figures. ngspice's error control still shortens the step at every clock edge.
+them. Each was compared at tt (on the first mismatch sample, where the bench has samples) with
+the same run of the sign-off run of 88e1c40, and the clock bench also on its worst sample.
+ngspice's error control still shortens the step at every clock edge.
 
 .. list-table::
    :header-rows: 1
