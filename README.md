@@ -143,8 +143,8 @@ commit 53e1754 it took 70 minutes on 8 cores with nothing else running, and abou
 minutes (`doc/bench_cpu.rst`), against the 30 minutes that CI aims at: 49 minutes of front-end
 rows, 18 of planted faults and 3 of tests, layout and the mixers. The frontend bench's 16
 mismatch runs take 93 CPU minutes at the 20 ps step that its image needs. The controller's kit
-cells more than double the circuit equations of the split, modes and mon benches, which take 142
-more, and the planted faults rerun their benches two simulations at a time, so the four model
+cells more than double the circuit equations of the split bench (6601 against 2953 for the
+frontend bench), and the split, modes and mon benches take 142 more, and the planted faults rerun their benches two simulations at a time, so the four model
 runs of the trim fault alone take 18 minutes. Each bench's step is the largest that leaves its
 figures in place (`doc/benches.rst`, Step size).
 
