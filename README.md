@@ -144,8 +144,9 @@ minutes (`doc/bench_cpu.rst`), against the 30 minutes that CI aims at: 49 minute
 rows, 18 of planted faults and 3 of tests, layout and the mixers. The frontend bench's 16
 mismatch runs take 93 CPU minutes at the 20 ps step that its image needs. The controller's kit
 cells more than double the circuit equations of the split bench (6601 against 2953 for the
-frontend bench), and the split, modes and mon benches take 142 more, and the planted faults rerun their benches two simulations at a time, so the four model
-runs of the trim fault alone take 18 minutes. Each bench's step is the largest that leaves its
+frontend bench), and the split, modes and mon benches take 142 CPU minutes. The planted faults
+rerun their benches two simulations at a time, so the four model runs of the trim fault alone
+take 18 minutes. Each bench's step is the largest that leaves its
 figures in place (`doc/benches.rst`, Step size).
 
 While designing, run one bench at one corner:
