@@ -61,5 +61,6 @@ def main():
     plot(rows, options.plot)
     return 0
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -83,5 +83,6 @@ def main():
     plot_spectrum(runs, coefficients, options.spectrum)
     return 0
 
+
 if __name__ == "__main__":
     sys.exit(main())
