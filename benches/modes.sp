@@ -20,7 +20,8 @@ alter @vsdi[pwl] = [ 0 0 100n 0 100.1n $level 120n $level 120.1n 0 140n 0 140.1n
 alter @vsle[pwl] = [ 0 0 180n 0 180.1n $level 190n $level 190.1n 0 300n 0 300.1n $level 310n $level 310.1n 0 420n 0 420.1n $level 430n $level 430.1n 0 ]
 
 * Run through every mode
-* A 100 ps step gives the 20 ps gains within 0.001 dB and the off current within 1% at tt.
+* Against a 20 ps step at tt, a 100 ps step gives the through gains within 0.001 dB, the held
+* levels within 0.02 dB and the off current within 1%.
 save i(vdd) v(test_out) v(out0_p) v(out0_n) v(out1_p) v(out1_n) v(xdut.lo_q) v(mon) v(sle) v(run) v(force_set) v(force_clear) v(bias_en) v(sel0) v(sel1) v(trim0) v(trim1) v(trim2)
 tran 100p 485n
 wrdata modes.dat i(vdd) v(test_out) v(out0_p) v(out0_n) v(out1_p) v(out1_n) v(xdut.lo_q) v(mon) v(sle) v(run) v(force_set) v(force_clear) v(bias_en) v(sel0) v(sel1) v(trim0) v(trim1) v(trim2)

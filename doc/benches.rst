@@ -195,7 +195,8 @@ ngspice's error control still shortens the step at every clock edge.
    * - modes
      - 100 ps
      - 20 ps
-     - gains within 0.001 dB, off current 0.435 against 0.437 mA
+     - through gains within 0.001 dB, held levels within 0.02 dB, off current 0.435 against
+       0.437 mA
      - 8000 against about 24600
    * - mon
      - 50 ps

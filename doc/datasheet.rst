@@ -664,8 +664,10 @@ otherwise.
   through onto isolated inner nodes of the limiter's synchroniser and gate latch and onto the
   divider's slave outputs, and the kit inverters that drive the controller's lines in the stress
   bench overshoot the force and run lines. The controller's own cells do the same: at ff_cold its
-  bias_en line peaks at 1.967 V (modes bench). No device in the mixers, filters, buffer, bias or
-  test mux goes over 1.95 V.
+  bias_en line peaks at 1.967 V (modes bench). In the stress bench, no device in the mixers,
+  filters, buffer, bias or test mux goes over 1.95 V. A change from channel-0 through to channel-1
+  through, which the stress bench does not walk, lifts lo_q to 2.185 V for about 0.13 ns at
+  ff_cold (modes bench of the sign-off run of 53e1754, extracted mixers).
 - The channel output common mode spans 0.48 V (ss_hot) to 0.80 V (ff_cold) against the planned
   0.36 to 0.67 V. The supply moves it 0.18 V and the three follower shifts a further 0.15 V, and
   the mixer switches' headroom allows no larger mixer drop at ff_cold.
@@ -674,7 +676,8 @@ otherwise.
   the filter's HD3 reaches -38.2 dBc at fs_hot and -55.6 dBc at sf_cold (block benches of
   ``make crossings``, run of 2026-12-20 at commit f563a79, extracted mixers; doc/corners.rst).
   Every other block figure holds at the nine crossings of that run. Three attempts at a level
-  loop around biquad_p, on a scratch copy at all thirteen corners, brought the level within
+  loop around biquad_p, on a scratch copy at all thirteen corners (schematic with the extracted
+  mixers, block benches, runs of 2026-12-20), brought the level within
   0.39 to 0.68 V at best but lost the filter's HD3 at ss_cold, so none went in.
 - The lo pull-downs, their clamps and the low-rail devices sit in a p-well tied to the low rail,
   which needs a deep n-well when the divider is drawn.

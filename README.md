@@ -27,7 +27,7 @@ recorded attempts each: the largest terminal voltage of any MOSFET (2.17 V at ff
 (0.80 V at ff_cold against 0.67 V). Outside CI, the output level fails at the kit's skewed process
 corners and at 1.89 V and 0 C, and the filter's HD3 at the skewed corners (`make crossings`, run
 of f563a79, extracted mixers, `doc/corners.rst`). Three attempts at a level loop around biquad_p
-did not close them (`doc/failures.rst`). The 30-seed mismatch set meets the image, duty
+(schematic with the extracted mixers, runs of 2026-12-20) did not close them (`doc/failures.rst`). The 30-seed mismatch set meets the image, duty
 and skew rows with the mixers extracted: image -39.7 dBc worst at ss_hot and -41.9 dBc at
 ff_cold, skew 2.9 ps and duty 49.91% worst at ss_cold (`make mismatch`, `doc/mismatch.rst`).
 Everything open stands in `signoff/pending`.
