@@ -15,21 +15,25 @@ through mode of either channel, or both off, and divides ck200 by 64 onto the mo
 its self-checking bench and an Icarus reset test, goes through the stock OpenROAD flow on
 sky130hd with no violation and positive slack at both corners, and runs as kit cells on
 transistors in the split, supply, modes and mon benches. A real-number SystemVerilog model of
-both channels in Verilator agrees with the transistors' image within 1.4 dB on four seeds at tt,
-and the tester's FIR script (`calibration/fir.py`) brings the model's image to -76 dBc or below
-from 10 to 190 MHz. These figures, and the table below, come from the sign-off run of 2026-12-20
-in a clean clone of commit 53e1754 (`.ci/run`, `make check`) unless they name another run.
+both channels in Verilator agrees with the transistors' image (whole front end, extracted mixers)
+within 1.4 dB on four seeds at tt, and the tester's FIR script (`calibration/fir.py`) brings the
+model's image to -76 dBc or below from 10 to 190 MHz. These figures, and the table below, come
+from the sign-off run of 2026-12-20 in a clean clone of commit 53e1754 (`.ci/run`, `make check`)
+unless they name another run.
 
 Every row of the locked limits runs in CI and is met at the four corners, with mismatch where the
 row asks for it, and the four planted faults are caught. Two project rows are not met after three
-recorded attempts each: the largest terminal voltage of any MOSFET (2.17 V at ff_cold against
-1.95 V, from the limiter's and divider's clock feedthrough) and the highest output common mode
-(0.80 V at ff_cold against 0.67 V). Outside CI, the output level fails at the kit's skewed process
-corners and at 1.89 V and 0 C, and the filter's HD3 at the skewed corners (`make crossings`, run
-of f563a79, extracted mixers, `doc/corners.rst`). Three attempts at a level loop around biquad_p
-(schematic with the extracted mixers, runs of 2026-12-20) did not close them (`doc/failures.rst`). The 30-seed mismatch set meets the image, duty
-and skew rows with the mixers extracted: image -39.7 dBc worst at ss_hot and -41.9 dBc at
-ff_cold, skew 2.9 ps and duty 49.91% worst at ss_cold (`make mismatch`, `doc/mismatch.rst`).
+recorded attempts each, both with the extracted mixers: the largest terminal voltage of any
+MOSFET (2.17 V at ff_cold against 1.95 V, from the limiter's and divider's clock feedthrough) and
+the highest output common mode (0.80 V at ff_cold against 0.67 V). The stress bench that judges
+the first does not walk a change between the two through modes, in which the modes bench shows
+lo_q at 2.185 V at ff_cold. Outside CI, the output level fails at the kit's skewed process corners
+and at 1.89 V and 0 C, and the filter's HD3 at the skewed corners (`make crossings`, run of
+f563a79, extracted mixers, `doc/corners.rst`). Three attempts at a level loop around biquad_p
+(schematic with the extracted mixers, runs of 2026-12-20) did not close them
+(`doc/failures.rst`). The 30-seed mismatch set meets the image, duty and skew rows with the
+mixers extracted: image -39.7 dBc worst at ss_hot and -41.9 dBc at ff_cold, skew 2.9 ps and duty
+49.91% worst at ss_cold (`make mismatch`, `doc/mismatch.rst`).
 Everything open stands in `signoff/pending`.
 
 ## Block diagram
