@@ -217,10 +217,13 @@ mon's rise, with 2 pF on mon, is:
      - 1.77 ns
 
 These come from the mon bench of the sign-off run of 2026-12-20 in a clean clone of commit
-cdee699 (extracted mixers, controller of kit cells, other cells schematic, 50 ps step). The
-spread over the corners and both clocks is 1.36 ns. The row mon_delay holds it within 1.4 to 3.4 ns, a window
-narrower than the 2.5 ns clk_in period, so the window from 3.4 to 1.4 ns ahead of mon's rise
-holds exactly one rising clk_in edge, the one that made it.
+cdee699 (extracted mixers, other cells schematic, 50 ps step), with the controller simulated from
+the kit cells' schematic netlists. Those carry none of the cells' own layout parasitics, which
+lengthen the delay. The spread over the corners and both clocks is 1.36 ns. The row mon_delay
+holds it within 1.4 to 3.4 ns, a window narrower than the 2.5 ns clk_in period. At 27 C and
+1.8 V, where the tester reads the parity, the window from 3.4 to 1.4 ns ahead of mon's rise holds
+exactly one rising clk_in edge, the one that made it. With the cells' layout parasitics the delay
+at ss_cold reaches the window's end, so the window fails there.
 
 Sampling
 --------

@@ -306,6 +306,12 @@ kit cells), on the netlists of commit 5ff5cff.
      - The controller sits in the benches that need it (split, supply, modes, mon); the others
        keep their inverter drivers.
      - ``doc/bench_cpu.rst``; CI duration.
+   * - C5
+     - With the kit cells' layout parasitics, clk_in to mon at ss_cold reaches the window's 3.4 ns
+       end.
+     - minor
+     - The datasheet claims the window only at 27 C and 1.8 V.
+     - No bench; row mon_delay judges schematic cells.
 
 Review of the built specification and the changed plan
 ------------------------------------------------------
