@@ -500,8 +500,8 @@ model figure far from the transistors'. Records too long for the sign-off run on
 
 .. image:: plots/model_hd3.png
 
-The three plots come from seed 3 of the model bench run of ``doc/model.rst`` (model), where the
-uncalibrated image of that seed is -39.3 dBc worst from 10 to 190 MHz and the calibrated one
+The three plots come from seed 3 of the model bench run at commit 7ad6c91, the first results
+table of ``doc/model.rst`` (model, before the level loop), where the uncalibrated image of that seed is -39.3 dBc worst from 10 to 190 MHz and the calibrated one
 -100.8 dBc. The spectrum is the interleaved record of a 60 MHz tone.
 
 Blocks
@@ -860,8 +860,7 @@ failures met on the way are in ``doc/failures.rst``, and the review of the plan 
 Known limitations
 -----------------
 
-The figures below come from the sign-off run of 2026-12-20 in a clean clone of commit 88e1c40 (``.ci/run``, ``make check``), with the mixers extracted, unless they say
-otherwise.
+Each figure below names its run.
 
 - The largest terminal voltage of any MOSFET reaches 2.025 V at ff_cold against the 1.95 V to
   which the kit's 1.8 V models are valid (rows terminal_voltage_normal, _through0, _through1 and
@@ -879,8 +878,9 @@ otherwise.
   1.95 V. The forces are break-before-make at every change and at reset, and the changes between
   the two through modes put no more across a device than normal mode does.
 - The model's image agrees with the transistors' within 3 dB on the four seeds of row
-  model_image, but the model's own error is about -67 dBc, so a seed whose transistor image lies
-  near -65 dBc can read far off in dB. On the draws of an earlier netlist (commit ddbdf87, model
+  model_image, but the model's own error is about -67 dBc (by hand, the difference of the two
+  images of the seed below), so a seed whose transistor image lies near -65 dBc can read far off
+  in dB. On the draws of an earlier netlist (commit ddbdf87, model
   bench at tt) one seed read -11.5 dB, with the transistors at -64.6 dBc and the model at
   -76.1 dBc (``doc/failures.rst``, model image 20 dB off with the level network).
 - Row headroom misses at three crossings of ``make crossings`` (run of 2026-12-21 at commit
@@ -889,7 +889,8 @@ otherwise.
   sinks at 1.05 V, against 0.05 V. At the four locked corners it is 0.072 V or more. Every other
   row holds at every crossing of that run (doc/corners.rst).
 - The dynamic range is 57.3 dB at fs_hot, a crossing, against the 57.5 dB that the noise budget
-  keeps at the locked corners (57.6 dB at ss_hot); row dynamic_range (56 dB) holds.
+  keeps at the locked corners (57.6 dB at ss_hot); row dynamic_range (56 dB) holds (``make
+  crossings``, run of 2026-12-21 at commit 8918662, extracted mixers).
 - After both off, the level loop restarts from an empty integrator, so the output level takes
   longer to settle than after the supply ramp. That time has not been measured.
 - Mismatch of the level network gives a differential offset at biquad_n's output of about 4 mV

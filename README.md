@@ -29,18 +29,19 @@ shunt device, so that the channel's level and linearity hold at the kit's skewed
 the output common mode stays within 0.480 to 0.649 V and the whole channel's HD3 at -54.2 dBc or
 lower over all thirteen corners of `make crossings` (run of 2026-12-21 at commit 8918662,
 extracted mixers, `doc/corners.rst`), where the skewed corners had put it at 0.29 and 0.95 V and
--35.6 dBc. The loop keeps 64.5 degrees of phase margin at every corner and trim code and settles
-within the 500 ns start-up. One project row is not met after three recorded attempts: the
+-35.6 dBc. The loop keeps 64.5 degrees of phase margin at every corner and trim code (same run,
+schematic) and settles within the 500 ns start-up. One project row is not met after three recorded attempts: the
 largest terminal voltage of any MOSFET (2.025 V at ff_cold against 1.95 V, on the divider's slave
 keepers and lo driver boost devices). Four stress benches judge it over a walk of every change
 between the four modes and reset asserted from each, with the controller's own output cells and
 its break-before-make interlock on the forces; the limiter's latches are static and its devices
 stay within 1.94 V. Outside CI,
 row headroom misses at three crossings in the drawn mixers (0.009 V at sf_hot, 0.019 V at
-ff_hot_lv, 0.025 V at fs_cold, against 0.05 V). The 30-seed mismatch set meets the image, duty
+ff_hot_lv, 0.025 V at fs_cold, against 0.05 V; `make crossings`, run at commit 8918662,
+extracted mixers). The 30-seed mismatch set meets the image, duty
 and skew rows with the mixers extracted: image -39.7 dBc worst at ss_hot and -41.9 dBc at
 ff_cold, skew 2.9 ps and duty 49.91% worst at ss_cold (`make mismatch`, `doc/mismatch.rst`, run
-before the level loop).
+of 2026-12-20 at commit f563a79, before the level loop).
 Everything open stands in `signoff/pending`.
 
 ## Block diagram
