@@ -131,11 +131,11 @@ Worst value of every row over its corners and mismatch samples, sign-off run of 
 
 The noise contributors, the levels and the known limitations are in the datasheet.
 
-![Channel 0 through response at the four corners, before and after the trim search (sign-off run of commit 53e1754, extracted mixers)](doc/plots/through.png)
+![Channel 0 through response at the four corners, before and after the trim search (sign-off run of commit 3f3551d, extracted mixers)](doc/plots/through.png)
 
-![Interleaved 400 MS/s spectrum at tt with mismatch (sign-off run of commit 53e1754, extracted mixers)](doc/plots/spectrum.png)
+![Interleaved 400 MS/s spectrum at tt with mismatch (sign-off run of commit 3f3551d, extracted mixers)](doc/plots/spectrum.png)
 
-![lo lines at the mixer switch gates (sign-off run of commit 53e1754, extracted mixers)](doc/plots/lo_lines.png)
+![lo lines at the mixer switch gates (sign-off run of commit 3f3551d, extracted mixers)](doc/plots/lo_lines.png)
 
 ![Mixers layout, 120 by 149 um (make layout-plot)](doc/plots/mixers_layout.png)
 
